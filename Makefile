@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+# Yosys's abc hangs under a long TMPDIR.
+export TMPDIR := /tmp
+
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+.PHONY: all logic test test-tcl test-logic signoff convert clean
+
+all: logic
+
+logic: build/tolsar_logic.spice
+
+build/tolsar_logic.v: rtl/tolsar_logic.sv scripts/synth.tcl
+	@mkdir -p build
+	yosys -q -l build/synth.log -c scripts/synth.tcl
+
+build/tolsar_logic.spice: build/tolsar_logic.v scripts/netlist.tcl
+	tclsh scripts/netlist.tcl build/tolsar_logic.v $@
+
+test: test-tcl test-logic signoff
+
+test-tcl:
+	tclsh tests/all.tcl
+
+test-logic: logic
+	tclsh tests/logic/run.tcl
+
+signoff: logic
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run -j $(JOBS) $$config || exit 1; \
+	done
+
+convert: logic
+	signoff sim signoff/tolsar.toml convert --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,204 @@
+package require Tcl 8.6
+package require math::fourier
+
+namespace eval adc {
+    variable full_scale 2.4
+    variable lsb [expr {2.4 / 256}]
+}
+
+# WAVEFORM TABLES
+
+# Reads a table written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+# Returns a dict from column name (v(...) stripped) to its list of values.
+proc adc::read_table {path required} {
+    if {![file readable $path]} {
+        error "no waveform table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "$path holds [llength $lines] lines, too few for a waveform"
+    }
+    set names {}
+    foreach word [lindex $lines 0] {
+        regsub {^v\((.*)\)$} $word {\1} word
+        lappend names [string tolower $word]
+    }
+    foreach name $required {
+        if {$name ni $names} {
+            error "$path has no column $name (it has: $names)"
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != [llength $names]} {
+            error "$path line $number has [llength $line] fields, not [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    set previous -Inf
+    foreach time [dict get $table time] {
+        if {$time <= $previous} {
+            error "$path: time does not increase at $time"
+        }
+        set previous $time
+    }
+    return $table
+}
+
+# Times at which values cross level in the given direction (rise or fall),
+# linearly interpolated between samples.
+proc adc::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    set found {}
+    set last_time [lindex $times 0]
+    set last_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$last_value < $level && $value >= $level}]
+        set down [expr {$last_value > $level && $value <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set share [expr {($level - $last_value) / ($value - $last_value)}]
+            lappend found [expr {$last_time + $share * ($time - $last_time)}]
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $found
+}
+
+proc adc::value_at {times values when} {
+    if {$when < [lindex $times 0] || $when > [lindex $times end]} {
+        error "time $when is outside the waveform"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $when} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
+}
+
+# CODES
+
+# Ideal code of a differential input: floor((v + 1.2 V) / LSB), clipped to 0..255.
+proc adc::ideal_code {volts} {
+    variable lsb
+    variable full_scale
+    set code [expr {int(floor(($volts + $full_scale / 2) / $lsb))}]
+    return [expr {min(255, max(0, $code))}]
+}
+
+# The code on dout7 (MSB) to dout0 at a time, each bit read against threshold.
+proc adc::code_at {table when threshold} {
+    set times [dict get $table time]
+    set code 0
+    foreach bit {7 6 5 4 3 2 1 0} {
+        set level [value_at $times [dict get $table dout$bit] $when]
+        if {$level > $threshold} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# Every conversion, found by a rising eoc and paired with the last rising clk
+# edge before it, which sampled the input. dout is read settle seconds after eoc.
+proc adc::conversions {table threshold {settle 2e-9}} {
+    set times [dict get $table time]
+    set ends [crossings $times [dict get $table eoc] $threshold rise]
+    set edges [crossings $times [dict get $table clk] $threshold rise]
+    set result {}
+    set used {}
+    foreach end $ends {
+        set edge {}
+        foreach candidate $edges {
+            if {$candidate < $end} {
+                set edge $candidate
+            }
+        }
+        if {$edge eq {}} {
+            error "eoc rises at $end before any rising clk edge"
+        }
+        if {$edge in $used} {
+            error "two codes at [lindex $used end] and $end pair with the clk edge at $edge"
+        }
+        lappend used $edge
+        set input [expr {[value_at $times [dict get $table inp_source] $edge]
+                         - [value_at $times [dict get $table inn_source] $edge]}]
+        set code [code_at $table [expr {min($end + $settle, [lindex $times end])}] $threshold]
+        set ideal [ideal_code $input]
+        lappend result [dict create edge $edge end $end input $input code $code ideal $ideal \
+                            error [expr {$code - $ideal}]]
+    }
+    return $result
+}
+
+# Largest absolute error of a list of conversions, in LSB.
+proc adc::worst_error {conversions} {
+    if {[llength $conversions] == 0} {
+        error "no conversions to judge"
+    }
+    set worst 0
+    foreach conversion $conversions {
+        set worst [expr {max($worst, abs([dict get $conversion error]))}]
+    }
+    return $worst
+}
+
+# SPECTRUM
+
+# SNDR in dB of a coherent record whose signal lies in the given bin. DC is left
+# out, every other bin counts as noise and distortion.
+proc adc::sndr {codes bin} {
+    set count [llength $codes]
+    if {$count < 8} {
+        error "a record of $count codes is too short for a spectrum"
+    }
+    if {$bin <= 0 || 2 * $bin >= $count} {
+        error "bin $bin is not between DC and Nyquist of $count samples"
+    }
+    set spectrum [math::fourier::dft $codes]
+    set signal 0.0
+    set rest 0.0
+    for {set index 1} {$index < $count} {incr index} {
+        lassign [lindex $spectrum $index] real imaginary
+        set power [expr {$real * $real + $imaginary * $imaginary}]
+        if {$index == $bin || $index == $count - $bin} {
+            set signal [expr {$signal + $power}]
+        } else {
+            set rest [expr {$rest + $power}]
+        }
+    }
+    if {$signal == 0.0} {
+        error "no signal in bin $bin"
+    }
+    if {$rest == 0.0} {
+        error "no noise or distortion at all: the record is not a conversion"
+    }
+    return [expr {10 * log10($signal / $rest)}]
+}

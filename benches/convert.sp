@@ -1,0 +1,145 @@
+tolsar conversion of 16 DC inputs after a wake from power-down
+.include ../ip/tolsar.spice
+
+* INPUT CODES
+* Successive inputs alternate between the ends of the range, so that incomplete
+* tracking shows as a large error instead of hiding in a small step.
+.param lsb={2.4/256}
+.csparam supply={vdd}
+.csparam reference={vref}
+.param hold=253
+.param c0=2 c1=253 c2=19 c3=236 c4=36 c5=219 c6=53 c7=202
+.param c8=70 c9=185 c10=87 c11=168 c12=104 c13=151 c14=121 c15=134
+.func lp(c) {0.6 + ((c + 0.5)*lsb - 1.2)/2}
+.func ln(c) {0.6 - ((c + 0.5)*lsb - 1.2)/2}
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvref vref_source 0 {vref}
+rvref vref_source vref 10
+
+* CLOCK AND POWER-DOWN
+* Rising edges at 50 ns + k 100 ns. pd falls 2 ns before the falling edge at 600 ns,
+* the phase that leaves the bias the least time, and rises again after the last code.
+vclk clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
+vpd pd 0 pwl(0 {vdd} 597.9n {vdd} 598.1n 0 2344.9n 0 2345.1n {vdd})
+
+* INPUTS
+* Held at a distant code during power-down, moved as pd falls, then changed 1 ns
+* after each sampling edge.
+vinp inp_source 0 pwl(0 {lp(hold)} 597.9n {lp(hold)} 598.1n {lp(c0)}
++ 751.0n {lp(c0)} 751.2n {lp(c1)} 851.0n {lp(c1)} 851.2n {lp(c2)}
++ 951.0n {lp(c2)} 951.2n {lp(c3)} 1051.0n {lp(c3)} 1051.2n {lp(c4)}
++ 1151.0n {lp(c4)} 1151.2n {lp(c5)} 1251.0n {lp(c5)} 1251.2n {lp(c6)}
++ 1351.0n {lp(c6)} 1351.2n {lp(c7)} 1451.0n {lp(c7)} 1451.2n {lp(c8)}
++ 1551.0n {lp(c8)} 1551.2n {lp(c9)} 1651.0n {lp(c9)} 1651.2n {lp(c10)}
++ 1751.0n {lp(c10)} 1751.2n {lp(c11)} 1851.0n {lp(c11)} 1851.2n {lp(c12)}
++ 1951.0n {lp(c12)} 1951.2n {lp(c13)} 2051.0n {lp(c13)} 2051.2n {lp(c14)}
++ 2151.0n {lp(c14)} 2151.2n {lp(c15)})
+vinn inn_source 0 pwl(0 {ln(hold)} 597.9n {ln(hold)} 598.1n {ln(c0)}
++ 751.0n {ln(c0)} 751.2n {ln(c1)} 851.0n {ln(c1)} 851.2n {ln(c2)}
++ 951.0n {ln(c2)} 951.2n {ln(c3)} 1051.0n {ln(c3)} 1051.2n {ln(c4)}
++ 1151.0n {ln(c4)} 1151.2n {ln(c5)} 1251.0n {ln(c5)} 1251.2n {ln(c6)}
++ 1351.0n {ln(c6)} 1351.2n {ln(c7)} 1451.0n {ln(c7)} 1451.2n {ln(c8)}
++ 1551.0n {ln(c8)} 1551.2n {ln(c9)} 1651.0n {ln(c9)} 1651.2n {ln(c10)}
++ 1751.0n {ln(c10)} 1751.2n {ln(c11)} 1851.0n {ln(c11)} 1851.2n {ln(c12)}
++ 1951.0n {ln(c12)} 1951.2n {ln(c13)} 2051.0n {ln(c13)} 2051.2n {ln(c14)}
++ 2151.0n {ln(c14)} 2151.2n {ln(c15)})
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* CONVERTER
+xadc inp inn vref clk pd dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vdd 0 tolsar
+xload_dout7 dout7 0 cparasitic c=20f
+xload_dout6 dout6 0 cparasitic c=20f
+xload_dout5 dout5 0 cparasitic c=20f
+xload_dout4 dout4 0 cparasitic c=20f
+xload_dout3 dout3 0 cparasitic c=20f
+xload_dout2 dout2 0 cparasitic c=20f
+xload_dout1 dout1 0 cparasitic c=20f
+xload_dout0 dout0 0 cparasitic c=20f
+xload_eoc eoc 0 cparasitic c=20f
+
+.control
+save v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(inp_source) v(inn_source) vvdd#branch vvref#branch
++ v(inp) v(inn) v(vdd) v(xadc.track) v(xadc.top_p) v(xadc.top_n)
++ v(xadc.xsample_p.boost_bottom) v(xadc.xsample_p.boost_top) v(xadc.xsample_p.charge) v(xadc.xsample_p.delay) v(xadc.xsample_p.gate) v(xadc.xsample_p.latch) v(xadc.xsample_p.latch_n) v(xadc.xsample_p.release) v(xadc.xsample_p.set) v(xadc.xsample_p.set_n) v(xadc.xsample_p.track_d) v(xadc.xsample_p.track_n) v(xadc.xsample_n.boost_bottom) v(xadc.xsample_n.boost_top) v(xadc.xsample_n.charge) v(xadc.xsample_n.delay) v(xadc.xsample_n.gate) v(xadc.xsample_n.latch) v(xadc.xsample_n.latch_n) v(xadc.xsample_n.release) v(xadc.xsample_n.set) v(xadc.xsample_n.set_n) v(xadc.xsample_n.track_d) v(xadc.xsample_n.track_n)
+tran 0.5n 2800n 0 5n
+
+* POWER-DOWN CURRENT AND POWER
+meas tran idd_off1 avg vvdd#branch from=200n to=590n
+meas tran iref_off1 avg vvref#branch from=200n to=590n
+meas tran idd_off2 avg vvdd#branch from=2450n to=2790n
+meas tran iref_off2 avg vvref#branch from=2450n to=2790n
+meas tran idd_on avg vvdd#branch from=750.1n to=2250.1n
+meas tran iref_on avg vvref#branch from=750.1n to=2250.1n
+let pd_current_ua = -1e6*(idd_off1 + iref_off1)
+print pd_current_ua
+let pd_current_ua = -1e6*(idd_off2 + iref_off2)
+print pd_current_ua
+let power_uw = -1e6*(supply*idd_on + reference*iref_on)
+print power_uw
+
+* SAMPLER STRESS
+* Every gate, source and drain pair of both samplers over the whole run. Gate to
+* substrate is left out, as the switch's channel is on whenever its gate is high.
+let stress_v = 0
+foreach side p n
+  let pair = vector(43)
+  let pair[0] = vecmax(abs(v(xadc.track)))
+  let pair[1] = vecmax(abs(v(xadc.track)-v(xadc.xsample_$side.track_n)))
+  let pair[2] = vecmax(abs(v(xadc.xsample_$side.track_n)))
+  let pair[3] = vecmax(abs(v(xadc.track)-v(vdd)))
+  let pair[4] = vecmax(abs(v(xadc.xsample_$side.track_n)-v(vdd)))
+  let pair[5] = vecmax(abs(v(xadc.xsample_$side.track_d)-v(xadc.xsample_$side.track_n)))
+  let pair[6] = vecmax(abs(v(xadc.xsample_$side.track_d)))
+  let pair[7] = vecmax(abs(v(xadc.xsample_$side.track_d)-v(vdd)))
+  let pair[8] = vecmax(abs(v(xadc.xsample_$side.set_n)-v(xadc.xsample_$side.track_d)))
+  let pair[9] = vecmax(abs(v(xadc.xsample_$side.set_n)))
+  let pair[10] = vecmax(abs(v(xadc.xsample_$side.set_n)-v(vdd)))
+  let pair[11] = vecmax(abs(v(xadc.xsample_$side.delay)-v(xadc.xsample_$side.set_n)))
+  let pair[12] = vecmax(abs(v(xadc.xsample_$side.delay)))
+  let pair[13] = vecmax(abs(v(xadc.xsample_$side.delay)-v(vdd)))
+  let pair[14] = vecmax(abs(v(xadc.xsample_$side.charge)-v(xadc.xsample_$side.delay)))
+  let pair[15] = vecmax(abs(v(xadc.xsample_$side.charge)))
+  let pair[16] = vecmax(abs(v(xadc.xsample_$side.charge)-v(vdd)))
+  let pair[17] = vecmax(abs(v(xadc.xsample_$side.charge)-v(xadc.xsample_$side.release)))
+  let pair[18] = vecmax(abs(v(xadc.xsample_$side.release)))
+  let pair[19] = vecmax(abs(v(xadc.xsample_$side.release)-v(vdd)))
+  let pair[20] = vecmax(abs(v(xadc.xsample_$side.gate)-v(in$side)))
+  let pair[21] = vecmax(abs(v(xadc.xsample_$side.gate)-v(xadc.top_$side)))
+  let pair[22] = vecmax(abs(v(xadc.top_$side)-v(in$side)))
+  let pair[23] = vecmax(abs(v(xadc.xsample_$side.boost_bottom)-v(xadc.xsample_$side.gate)))
+  let pair[24] = vecmax(abs(v(xadc.xsample_$side.boost_bottom)-v(in$side)))
+  let pair[25] = vecmax(abs(v(xadc.xsample_$side.boost_bottom)-v(xadc.xsample_$side.charge)))
+  let pair[26] = vecmax(abs(v(xadc.xsample_$side.boost_bottom)))
+  let pair[27] = vecmax(abs(v(xadc.xsample_$side.gate)-v(vdd)))
+  let pair[28] = vecmax(abs(v(xadc.xsample_$side.boost_top)-v(xadc.xsample_$side.gate)))
+  let pair[29] = vecmax(abs(v(xadc.xsample_$side.boost_top)-v(vdd)))
+  let pair[30] = vecmax(abs(v(xadc.xsample_$side.boost_top)-v(xadc.xsample_$side.latch_n)))
+  let pair[31] = vecmax(abs(v(xadc.xsample_$side.latch)-v(xadc.xsample_$side.latch_n)))
+  let pair[32] = vecmax(abs(v(xadc.xsample_$side.boost_top)-v(xadc.xsample_$side.latch)))
+  let pair[33] = vecmax(abs(v(xadc.xsample_$side.boost_bottom)-v(xadc.xsample_$side.latch_n)))
+  let pair[34] = vecmax(abs(v(xadc.xsample_$side.boost_bottom)-v(xadc.xsample_$side.latch)))
+  let pair[35] = vecmax(abs(v(xadc.xsample_$side.gate)-v(xadc.xsample_$side.latch_n)))
+  let pair[36] = vecmax(abs(v(xadc.xsample_$side.latch)-v(vdd)))
+  let pair[37] = vecmax(abs(v(xadc.xsample_$side.latch)-v(xadc.xsample_$side.release)))
+  let pair[38] = vecmax(abs(v(xadc.xsample_$side.set)-v(xadc.xsample_$side.set_n)))
+  let pair[39] = vecmax(abs(v(xadc.xsample_$side.set)-v(vdd)))
+  let pair[40] = vecmax(abs(v(xadc.xsample_$side.gate)-v(xadc.xsample_$side.set)))
+  let pair[41] = vecmax(abs(v(xadc.xsample_$side.gate)-v(xadc.xsample_$side.latch)))
+  let pair[42] = vecmax(abs(v(xadc.xsample_$side.latch)-v(xadc.xsample_$side.set)))
+  if vecmax(pair) > stress_v
+    let stress_v = vecmax(pair)
+  end
+end
+print stress_v
+
+* WAVEFORMS FOR THE CODES
+linearize v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
+.endc
+.end

@@ -1,0 +1,46 @@
+source [file join [file dirname [info script]] adc.tcl]
+
+set expected 16
+set phase_allowance_ns 100.0
+set vdd $env(SIGNOFF_VDD)
+set threshold [expr {$vdd / 2}]
+set columns {time clk pd eoc dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_source inn_source}
+set table [adc::read_table [file join $env(SIGNOFF_DIR) convert.dat] $columns]
+
+# CONVERSIONS
+set conversions [adc::conversions $table $threshold]
+set index 0
+foreach conversion $conversions {
+    dict with conversion {
+        puts [format "conversion %2d: sampled at %7.1f ns, input %+.4f V, code %3d, ideal %3d, error %+d" \
+                  $index [expr {$edge * 1e9}] $input $code $ideal $error]
+    }
+    incr index
+}
+
+# DC ERROR
+# A conversion that never ended counts as a full-scale error.
+if {[llength $conversions] == $expected} {
+    puts "dc_error_lsb = [adc::worst_error $conversions]"
+} else {
+    puts "[llength $conversions] of $expected conversions ended"
+    puts "dc_error_lsb = 256"
+}
+
+# WAKE
+# pd falls just before a falling clk edge, the shortest wait. The longest wait comes
+# at the opposite phase, one clk period later, so that period is added.
+set times [dict get $table time]
+set release [lindex [adc::crossings $times [dict get $table pd] $threshold fall] 0]
+if {$release eq {}} {
+    error "pd never falls"
+}
+if {[llength $conversions] == 0} {
+    puts "no code came out after pd fell"
+    puts "wake_error_lsb = 256"
+    puts "wake_ns = [expr {([lindex $times end] - $release) * 1e9 + $phase_allowance_ns}]"
+} else {
+    set first [lindex $conversions 0]
+    puts "wake_error_lsb = [expr {abs([dict get $first error])}]"
+    puts "wake_ns = [expr {([dict get $first end] - $release) * 1e9 + $phase_allowance_ns}]"
+}

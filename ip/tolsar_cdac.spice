@@ -1,0 +1,36 @@
+.subckt tolsar_cdac top_p top_n dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
++ dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 vref vss
+
+* POSITIVE ARRAY
+xbit_p6 top_p bot_p6 dac_p6 vref vss tolsar_cdac_bit units=64 wn=8u wp=16u
+xbit_p5 top_p bot_p5 dac_p5 vref vss tolsar_cdac_bit units=32 wn=4u wp=8u
+xbit_p4 top_p bot_p4 dac_p4 vref vss tolsar_cdac_bit units=16 wn=2u wp=4u
+xbit_p3 top_p bot_p3 dac_p3 vref vss tolsar_cdac_bit units=8 wn=1u wp=2u
+xbit_p2 top_p bot_p2 dac_p2 vref vss tolsar_cdac_bit units=4 wn=0.5u wp=1u
+xbit_p1 top_p bot_p1 dac_p1 vref vss tolsar_cdac_bit units=2 wn=0.5u wp=1u
+xbit_p0 top_p bot_p0 dac_p0 vref vss tolsar_cdac_bit units=1 wn=0.5u wp=1u
+xdummy_p top_p vss cap_cmim w=2.6u l=2.6u $ Cd, trimmed so Cd + Cp is one unit
+
+* NEGATIVE ARRAY
+xbit_n6 top_n bot_n6 dac_n6 vref vss tolsar_cdac_bit units=64 wn=8u wp=16u
+xbit_n5 top_n bot_n5 dac_n5 vref vss tolsar_cdac_bit units=32 wn=4u wp=8u
+xbit_n4 top_n bot_n4 dac_n4 vref vss tolsar_cdac_bit units=16 wn=2u wp=4u
+xbit_n3 top_n bot_n3 dac_n3 vref vss tolsar_cdac_bit units=8 wn=1u wp=2u
+xbit_n2 top_n bot_n2 dac_n2 vref vss tolsar_cdac_bit units=4 wn=0.5u wp=1u
+xbit_n1 top_n bot_n1 dac_n1 vref vss tolsar_cdac_bit units=2 wn=0.5u wp=1u
+xbit_n0 top_n bot_n0 dac_n0 vref vss tolsar_cdac_bit units=1 wn=0.5u wp=1u
+xdummy_n top_n vss cap_cmim w=2.6u l=2.6u $ Cd, trimmed so Cd + Cp is one unit
+
+* REFERENCE DECOUPLING
+xdecap vref vss cap_cmim w=80u l=80u $ 9.7 pF holds vref while the 64-unit plates swing
+.ends tolsar_cdac
+
+* One binary weight: units of 40 fF and the vref-domain driver of their bottom plate.
+* The driver input is a standard-cell output at vdd; with vdd 0.12 V below vref the
+* PMOS still sees -0.12 V at a high input, which leaks far below a microamp.
+.subckt tolsar_cdac_bit top bottom control vref vss units=1 wn=0.5u wp=1u
+xunit top bottom cap_cmim w=5.12u l=5.12u m={units} $ 40 fF unit, above 1.2 Cp
+xpull_down bottom control vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ tau under 0.3 ns into half the array
+xpull_up bottom control vref vref sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ twice wn for equal return
+xplate bottom vss cparasitic c={units*2f} $ bottom plate to substrate, about 5 percent
+.ends tolsar_cdac_bit
