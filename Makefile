@@ -28,6 +28,8 @@ test-logic: logic
 	tclsh tests/logic/run.tcl
 
 signoff: logic
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \

@@ -13,6 +13,13 @@ tolsar conversion of 16 DC inputs after a wake from power-down
 .func lp(c) {0.6 + ((c + 0.5)*lsb - 1.2)/2}
 .func ln(c) {0.6 - ((c + 0.5)*lsb - 1.2)/2}
 
+* SIMULATOR TOLERANCES
+* With the default voltage tolerance, Newton iterations on the whole converter stall
+* at a comparator or flop edge and ngspice stops with 'timestep too small'. A 1 mV
+* voltage tolerance and a 1 Tohm shunt on every node keep it going; the shunt also
+* gives the floating top plates a DC path for the operating point in power-down.
+.option reltol=1e-3 vntol=1e-3 rshunt=1e12
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvref vref_source 0 {vref}

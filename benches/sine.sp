@@ -1,6 +1,13 @@
 tolsar spectrum of a -1 dBFS sine, 15 cycles in 32 coherent samples
 .include ../ip/tolsar.spice
 
+* SIMULATOR TOLERANCES
+* With the default voltage tolerance, Newton iterations on the whole converter stall
+* at a comparator or flop edge and ngspice stops with 'timestep too small'. A 1 mV
+* voltage tolerance and a 1 Tohm shunt on every node keep it going; the shunt also
+* gives the floating top plates a DC path for the operating point in power-down.
+.option reltol=1e-3 vntol=1e-3 rshunt=1e12
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvref vref_source 0 {vref}

@@ -4,7 +4,9 @@ Design review
 Each finding against the plan is stated as the case that fails, with the fix that the
 design carries and the run or test that shows it. R1 to R8 came from the review of the
 plan before any circuit was drawn, C1 to C3 from a second reading of the plan. Figures
-come from the runs named in the README.
+come from the runs named in the README. The convert and sine decks do not yet run to
+their end in ngspice (Design failures, Whole converter), so the cases that they cover
+are built into those decks but not yet shown by a completed run.
 
 .. list-table::
    :header-rows: 1

@@ -34,3 +34,65 @@ Sampler
   on-resistance to 271 ohm. The boost capacitor grew to 24 um by 24 um (860 fF).
 - **Switch width.** 8 um put about 8 fF on the top plate and 6 um gave 252 ohm at ss,
   so the switch is 7 um wide.
+
+Comparator and bias
+-------------------
+
+- **Noise and offset shift too high.** A 2/0.5 um pair at 16 times a 6 uA reference ran
+  in strong inversion: 0.94 mV of noise at the fast corner and 0.1 V common mode, and
+  1.1 mV rms of offset shift. The pair is now 3/0.35 um at 8 times a 3 uA reference, with
+  14 fF cap_cmim integration capacitors on the first-stage drains.
+- **Latch input area did not lower noise.** The latch inputs are off during integration
+  and add only depletion capacitance, so the integration capacitors went onto the drains.
+- **Cross-coupled pair set the offset shift.** Minimum-length 1/0.13 um NMOS gave 0.68 of
+  0.8 mV rms. They are now 2/0.26 um.
+- **Slow late decisions.** 2/1 um latch inputs took 3.3 ns at ss. They are now 4/0.5 um.
+- **Tail reservoir kicked the drains.** A charge reservoir on the tail node, tried for
+  speed, disturbed the drains before integration (noise 0.99 mV, shift 3.4 mV, wrong
+  decisions at ff). It was dropped.
+- **PMOS latch inputs released late.** With the drains driving PMOS devices in the latch,
+  the latch fired on its own at 0.05 V common mode with small devices and gave 3.1 to 3.4 mV
+  worst offset shift with large ones. At low common mode the drains pass only about 0.45 V
+  while the pair is saturated, so PMOS inputs release the latch with little first-stage gain
+  left. NMOS latch inputs release it near their threshold, and the shift fell to 0.3 mV rms.
+- **Power-down leakage.** The wide beta-multiplier NMOS leaked 1.7 uA at ff and 125 C from
+  vref through the vbp pull-up, and the latch inputs leaked 0.5 uA in reset. An enable NMOS
+  now opens the resistor branch and a clocked footer cuts the latch path.
+- **Slow bias settling.** vbp settled in 130 to 144 ns. Shorter tail and reference devices
+  (L = 0.5 um), a smaller decoupling device and a resized start-up brought it to 58 ns at ss.
+- **Slow output reset.** 0.8 to 1.05 ns at ss with small reset devices. Now 0.47 ns.
+- **Start-up pull-up current.** At L = 10 um it drew 0.6 uA. It is now 40 um long.
+- **Start-up from leakage.** Without its start device the beta multiplier still starts from
+  leakage, in about 1.7 us at tt and 76 ns at ff, and always during a supply ramp. The startup
+  bench therefore reads the start current 300 ns after pd release.
+- **Unguarded offset search.** An offset outside the bisection range would have read as no
+  shift. The range is now +-50 mV and a result at its edge prints no figure.
+
+SAR control
+-----------
+
+- **Comparator pulse swallowed by the delay line.** The first version stopped comp_clk on
+  valid directly, with three delay cells on valid. On transistors the comparator's output
+  pulse lasted about 0.4 ns, which delay cells filter, and comp_clk glitched. The clock now
+  falls and rises only through the delayed valid, so the pulse outlives the line.
+- **76 cells.** read_slang flattened the hierarchy and the flop mapper chose Q-only flops
+  plus inverters. A flop module with the ports of sg13g2_dfrbp_1 is now kept and retyped, so
+  Q_N comes free and the logic is 55 cells.
+
+Whole converter
+---------------
+
+- **ngspice stopped within the first conversions.** With method=gear and reltol 1e-3,
+  the convert and sine decks stopped with 'timestep too small, trouble with node vref'
+  somewhere in the first one to four conversions, at a comparator regeneration or at the
+  flops that the comparator clocks. The stop moved with every change of tolerance, step
+  limit, shunt or gmin, and stayed when the array's and the comparator's cap_cmim were
+  replaced by plain capacitors, when the reference decoupling was removed, and when the
+  core or the array had a reference of its own. It went away with a voltage tolerance of
+  1 mV (vntol), so the Newton iteration was oscillating below that level. The two
+  whole-converter decks now set vntol=1e-3 with reltol=1e-3 and a 1 Tohm shunt on every
+  node, which also gives the floating top plates a DC path for the operating point in
+  power-down. The block benches keep the tighter default tolerances.
+- **CPU time.** The 55 logic cells are 1114 of the converter's 1240 MOS, and every PSP
+  evaluation costs about 10 us, so a step limit of 0.2 ns made one conversion cost
+  minutes. The decks take a 5 ns step limit, and the idle phases cost little.

@@ -127,4 +127,8 @@ test post-garbled {a garbled table fails} -body {
     post convert.tcl garbled_number.dat
 } -returnCodes error -match glob -result {*not a number*}
 
+test post-sine-missing {the sine post script fails without its table} -body {
+    post sine.tcl {}
+} -returnCodes error -match glob -result {*no waveform table*}
+
 cleanupTests
