@@ -4,6 +4,7 @@ package require math::fourier
 namespace eval adc {
     variable full_scale 2.4
     variable lsb [expr {2.4 / 256}]
+    variable columns {time clk pd eoc dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_source inn_source}
 }
 
 # WAVEFORM TABLES

@@ -4,8 +4,7 @@ set expected 16
 set phase_allowance_ns 100.0
 set vdd $env(SIGNOFF_VDD)
 set threshold [expr {$vdd / 2}]
-set columns {time clk pd eoc dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_source inn_source}
-set table [adc::read_table [file join $env(SIGNOFF_DIR) convert.dat] $columns]
+set table [adc::read_table [file join $env(SIGNOFF_DIR) convert.dat] $adc::columns]
 
 # CONVERSIONS
 set conversions [adc::conversions $table $threshold]

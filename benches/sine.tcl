@@ -4,8 +4,7 @@ set samples 32
 set bin 15
 set period 100e-9
 set vdd $env(SIGNOFF_VDD)
-set columns {time clk pd eoc dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_source inn_source}
-set table [adc::read_table [file join $env(SIGNOFF_DIR) sine.dat] $columns]
+set table [adc::read_table [file join $env(SIGNOFF_DIR) sine.dat] $adc::columns]
 set conversions [lrange [adc::conversions $table [expr {$vdd / 2}]] 0 [expr {$samples - 1}]]
 if {[llength $conversions] < $samples} {
     error "[llength $conversions] of $samples conversions ended"
