@@ -43,9 +43,9 @@ ever taken on a settling bias.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from
-`signoff sim signoff/tolsar.toml BENCH --corner C` at each corner, the same decks that
-`signoff run` judges. Noise is an estimate from .noise on the first stage at its
+All figures are from the schematic (no block is drawn yet) and come from one run of
+`make test` on a clean clone, whose `signoff run signoff/tolsar.toml` simulated every
+bench at tt, ss and ff. Noise is an estimate from .noise on the first stage at its
 integration bias over its equivalent noise bandwidth, since ngspice has no periodic
 noise analysis and its devices are silent in a transient.
 
@@ -54,12 +54,12 @@ noise analysis and its devices are silent in a transient.
 | noise_cm600 | 1.5 mV | 0.370 | 0.265 | 0.547 | noise | met |
 | noise_cm100 | 1.5 mV | 0.423 | 0.314 | 0.616 | noise | met |
 | offset_shift, worst of 16 samples | 4.7 mV | 0.842 | 0.879 | 0.903 | offset | met |
-| bias_settle | 300 ns | 47.3 | 57.8 | 39.3 | startup | met |
-| wake_bias_settle (project row) | 150 ns | 47.3 | 57.8 | 39.3 | startup | met |
+| bias_settle | 300 ns | 47.2 | 58.5 | 39.9 | startup | met |
+| wake_bias_settle (project row) | 150 ns | 47.2 | 58.5 | 39.9 | startup | met |
 | bias_start | at least 1 uA | 2.95 | 2.30 | 4.08 | startup | met |
-| msb_decision (project row) | 20 ns | 2.64 | 4.38 | 1.62 | decision | met |
-| sampler_ron (project row) | 300 ohm | 137 | 210 | 127 | sampler | met |
-| stress (project row) | 1.32 V | 1.26 | 1.20 | 1.38 | sampler; convert not measured | pending |
+| msb_decision (project row) | 20 ns | 2.63 | 4.37 | 1.61 | decision | met |
+| sampler_ron (project row) | 300 ohm | 137 | 212 | 127 | sampler | met |
+| stress (project row), sampler bench | 1.32 V | 1.27 | 1.21 | 1.37 | sampler | the convert figure is not measured |
 | dc_error, wake_error, wake_time, pd_current, power | see limits | | | | convert | not measured |
 | sine_sndr | 45 dB | | | | sine | not measured |
 
@@ -68,14 +68,14 @@ within the first one to seven conversions at every corner, so no row of the conv
 sine deck is measured yet. In the longest convert run (tt, stopped at 1.47 us) the first
 seven conversions after the wake, at the centres of codes 2, 253, 19, 236, 36, 219 and 53,
 came out exact, and the first code was out 182 ns after pd fell (282 ns with the one clk
-period that the bench adds for the opposite phase). Design failures, Whole converter, has
+period that the bench adds for the opposite phase). That run was `signoff sim signoff/tolsar.toml convert --corner tt` with the tolerances
+that the convert deck now sets. Design failures, Whole converter, has
 what was tried. Every open row stands in signoff/pending with its reason, together with
 the model, the logic and flow benches and the core's layout, which come later.
 
-Block figures beyond the rows, from the same runs: the latest comparator decision (2 mV
-at 0.05 V common mode) takes 1.71, 2.46 and 1.16 ns at tt, ss and ff, the reference
-current is 2.95, 2.30 and 4.08 uA, and the boost capacitor droops by 0.003, 0.024 and
-0.004 mV over 2 us of power-down.
+Block figures beyond the rows, from the same run: the latest comparator decision (2 mV
+at 0.05 V common mode) takes 1.71, 2.45 and 1.16 ns at tt, ss and ff, and the boost
+capacitor droops by 0.003, 0.024 and 0.004 mV over 2 us of power-down.
 
 ## Set-up
 
@@ -97,7 +97,8 @@ which CI prints.
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, from the runs above.
+Single-thread CPU time of one run at the typical corner, from `signoff sim` runs of the
+same decks.
 
 | Bench | CPU time |
 |---|---|
