@@ -92,7 +92,13 @@ Whole converter
   1 mV (vntol), so the Newton iteration was oscillating below that level. The two
   whole-converter decks now set vntol=1e-3 with reltol=1e-3 and a 1 Tohm shunt on every
   node, which also gives the floating top plates a DC path for the operating point in
-  power-down. The block benches keep the tighter default tolerances.
+  power-down. The block benches keep the tighter default tolerances. This still stops
+  within the first conversions at ss and ff, and at tt after seven conversions.
+- **Next attempt.** A convert run at tt with the block benches' reltol of 1e-4, the 1 Tohm
+  shunt, and the supplies ramped from zero with pd high in place of an operating point
+  (uic) ran for 30 CPU minutes without stopping and was cut by the deck's 30-minute
+  limit. It costs about twice the CPU time of reltol 1e-3, so the deck's limit and CI's
+  time have to be planned with it before the decks take it.
 - **CPU time.** The 55 logic cells are 1114 of the converter's 1240 MOS, and every PSP
   evaluation costs about 10 us, so a step limit of 0.2 ns made one conversion cost
   minutes. The decks take a 5 ns step limit, and the idle phases cost little.
