@@ -97,8 +97,18 @@ Whole converter
 - **Next attempt.** A convert run at tt with the block benches' reltol of 1e-4, the 1 Tohm
   shunt, and the supplies ramped from zero with pd high in place of an operating point
   (uic) ran for 30 CPU minutes without stopping and was cut by the deck's 30-minute
-  limit. It costs about twice the CPU time of reltol 1e-3, so the deck's limit and CI's
-  time have to be planned with it before the decks take it.
+  limit. Run by hand without that limit, the same deck ran to its end at tt (30 CPU
+  minutes), and under an 80-minute limit at ss and ff. It costs about twice the CPU time
+  of reltol 1e-3, so the deck's limit and CI's time have to be planned with it before the
+  decks take it. Those runs showed two faults of their own:
+
+  - The stress loop of the convert deck named the sampler nodes as $side.gate, which
+    ngspice reads as a variable called side.gate, so every stress line failed. They are
+    now written {$side}.gate.
+  - At ss the codes at the ends of the range are pulled toward mid-scale by up to 8 LSB
+    (code 2 read 10, 253 read 247, 19 read 24, 236 read 233), falling to zero near
+    mid-scale, while tt is within 1 LSB and ff exact. The conversions take 42 ns at ss,
+    so 58 ns of tracking remain. The cause is not found yet.
 - **CPU time.** The 55 logic cells are 1114 of the converter's 1240 MOS, and every PSP
   evaluation costs about 10 us, so a step limit of 0.2 ns made one conversion cost
   minutes. The decks take a 5 ns step limit, and the idle phases cost little.
