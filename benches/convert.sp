@@ -93,7 +93,7 @@ print power_uw
 * substrate is left out, as the switch's channel is on whenever its gate is high.
 let stress_v = 0
 foreach side p n
-  let pair = vector(43)
+  let pair = vector(43) * 0
   let pair[0] = vecmax(abs(v(xadc.track)))
   let pair[1] = vecmax(abs(v(xadc.track)-v(xadc.xsample_{$side}.track_n)))
   let pair[2] = vecmax(abs(v(xadc.xsample_{$side}.track_n)))

@@ -76,7 +76,7 @@ let droop_mv = abs(boost_start-boost_end)*1000
 
 * STRESS
 * Every gate, source and drain pair of every device in xs, over the whole run.
-let pair = vector(43)
+let pair = vector(43) * 0
 let pair[0] = vecmax(abs(v(track)))
 let pair[1] = vecmax(abs(v(track)-v(xs.track_n)))
 let pair[2] = vecmax(abs(v(xs.track_n)))
