@@ -6,7 +6,10 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic test test-tcl test-logic signoff convert clean
+CROSSING_CORNERS := ss,ff_hot_low,ss_cold_high,ss_passives_best,ff_passives_worst
+CROSSING_BENCHES := sampler array decision startup convert
+
+.PHONY: all logic test test-tcl test-logic signoff convert crossings clean
 
 all: logic
 
@@ -37,6 +40,18 @@ signoff: logic
 
 convert: logic
 	signoff sim signoff/tolsar.toml convert --corner tt
+
+# Outside CI: each block's shortest bench, and the whole converter, at the crossings.
+crossings: logic
+	@mkdir -p build/crossings
+	$(MAKE) -j $(JOBS) $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	tclsh scripts/crossings.tcl doc/crossings.rst $(CROSSING_BENCHES:%=build/crossings/%.txt)
+
+build/crossings/%.txt: FORCE
+	signoff sim signoff/crossings/crossings.toml $* --corner $(CROSSING_CORNERS) > $@.part
+	mv $@.part $@
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ namespace eval adc {
     variable full_scale 2.4
     variable lsb [expr {2.4 / 256}]
     variable columns {time clk pd eoc dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_source inn_source}
+    variable probe_columns {top_p top_n comp_clk comp_p comp_n}
 }
 
 # WAVEFORM TABLES
@@ -104,6 +105,16 @@ proc adc::value_at {times values when} {
     return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
 }
 
+# First crossing after a time, or {} where there is none.
+proc adc::next_crossing {times values level direction after} {
+    foreach time [crossings $times $values $level $direction] {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    return {}
+}
+
 # CODES
 
 # Ideal code of a differential input: floor((v + 1.2 V) / LSB), clipped to 0..255.
@@ -167,6 +178,120 @@ proc adc::worst_error {conversions} {
     set worst 0
     foreach conversion $conversions {
         set worst [expr {max($worst, abs([dict get $conversion error]))}]
+    }
+    return $worst
+}
+
+# INSIDE A CONVERSION
+# These read the top plates and the comparator, so the table needs probe_columns.
+
+# Times at which either comparator output rises through threshold, that is the
+# decisions, in order.
+proc adc::decision_times {table threshold} {
+    set times [dict get $table time]
+    set found {}
+    foreach output {comp_p comp_n} {
+        lappend found {*}[crossings $times [dict get $table $output] $threshold rise]
+    }
+    return [lsort -real $found]
+}
+
+# The first of a sorted list of times that lies between two times, or {}.
+proc adc::first_between {sorted from to} {
+    foreach time $sorted {
+        if {$time > $from} {
+            return [expr {$time < $to ? $time : {}}]
+        }
+    }
+    return {}
+}
+
+# Held differential sample at the first decision of each conversion, less the
+# differential input at the sampling edge, in LSB. Positive is outward, away from
+# mid-scale.
+proc adc::held_errors {table conversions threshold} {
+    variable lsb
+    set times [dict get $table time]
+    set decisions [decision_times $table $threshold]
+    set result {}
+    foreach conversion $conversions {
+        set edge [dict get $conversion edge]
+        set first [first_between $decisions $edge [dict get $conversion end]]
+        if {$first eq {}} {
+            error "no comparator decision after the edge at $edge"
+        }
+        set held [expr {[value_at $times [dict get $table top_p] $first]
+                        - [value_at $times [dict get $table top_n] $first]}]
+        set input [dict get $conversion input]
+        set sign [expr {$input < 0 ? -1 : 1}]
+        lappend result [expr {$sign * ($held - $input) / $lsb}]
+    }
+    return $result
+}
+
+# Change of the top-plate difference from each comparator start after a plate has
+# switched to the decision that ends it, in LSB: what the array had not settled when
+# the comparison began. The first comparison of a conversion follows no switch.
+proc adc::residues {table conversions threshold} {
+    variable lsb
+    set times [dict get $table time]
+    set top_p [dict get $table top_p]
+    set top_n [dict get $table top_n]
+    set starts [crossings $times [dict get $table comp_clk] $threshold rise]
+    set decisions [decision_times $table $threshold]
+    set result {}
+    foreach conversion $conversions {
+        set edge [dict get $conversion edge]
+        set end [dict get $conversion end]
+        set inside [lmap start $starts {expr {$start > $edge && $start < $end ? $start : [continue]}}]
+        if {[llength $inside] != 8} {
+            error "[llength $inside] comparator starts in the conversion at $edge, not 8"
+        }
+        foreach start [lrange $inside 1 end] {
+            set decision [first_between $decisions $start $end]
+            if {$decision eq {}} {
+                error "no decision after the comparator start at $start"
+            }
+            set before [expr {[value_at $times $top_p $start] - [value_at $times $top_n $start]}]
+            set after [expr {[value_at $times $top_p $decision] - [value_at $times $top_n $decision]}]
+            lappend result [expr {abs($after - $before) / $lsb}]
+        }
+    }
+    return $result
+}
+
+# Time from the last change of any dout bit to eoc rising, for each conversion.
+proc adc::eoc_setups {table conversions threshold} {
+    set times [dict get $table time]
+    set changes {}
+    foreach bit {7 6 5 4 3 2 1 0} {
+        foreach direction {rise fall} {
+            lappend changes {*}[crossings $times [dict get $table dout$bit] $threshold $direction]
+        }
+    }
+    set result {}
+    foreach conversion $conversions {
+        set edge [dict get $conversion edge]
+        set end [dict get $conversion end]
+        set last $edge
+        foreach time $changes {
+            if {$time > $last && $time < $end} {
+                set last $time
+            }
+        }
+        lappend result [expr {$end - $last}]
+    }
+    return $result
+}
+
+# Largest magnitude of a list.
+proc adc::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to judge"
+    }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value))}]
     }
     return $worst
 }

@@ -13,23 +13,11 @@ tolsar conversion of 16 DC inputs after a wake from power-down
 .func lp(c) {0.6 + ((c + 0.5)*lsb - 1.2)/2}
 .func ln(c) {0.6 - ((c + 0.5)*lsb - 1.2)/2}
 
-* SIMULATOR TOLERANCES
-* With the default voltage tolerance, Newton iterations on the whole converter stall
-* at a comparator or flop edge and ngspice stops with 'timestep too small'. A 1 mV
-* voltage tolerance and a 1 Tohm shunt on every node keep it going; the shunt also
-* gives the floating top plates a DC path for the operating point in power-down.
-.option reltol=1e-3 vntol=1e-3 rshunt=1e12
-
-* SUPPLIES
-vvdd vdd 0 {vdd}
-vvref vref_source 0 {vref}
-rvref vref_source vref 10
-
 * CLOCK AND POWER-DOWN
 * Rising edges at 50 ns + k 100 ns. pd falls 2 ns before the falling edge at 600 ns,
 * the phase that leaves the bias the least time, and rises again after the last code.
-vclk clk 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-vpd pd 0 pwl(0 {vdd} 597.9n {vdd} 598.1n 0 2344.9n 0 2345.1n {vdd})
+vclk clk_source 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
+vpd pd_source 0 pwl(0 {vdd} 597.9n {vdd} 598.1n 0 2344.9n 0 2345.1n {vdd})
 
 * INPUTS
 * Held at a distant code during power-down, moved as pd falls, then changed 1 ns
@@ -52,25 +40,12 @@ vinn inn_source 0 pwl(0 {ln(hold)} 597.9n {ln(hold)} 598.1n {ln(c0)}
 + 1751.0n {ln(c10)} 1751.2n {ln(c11)} 1851.0n {ln(c11)} 1851.2n {ln(c12)}
 + 1951.0n {ln(c12)} 1951.2n {ln(c13)} 2051.0n {ln(c13)} 2051.2n {ln(c14)}
 + 2151.0n {ln(c14)} 2151.2n {ln(c15)})
-rinp inp_source inp 200
-rinn inn_source inn 200
-
-* CONVERTER
-xadc inp inn vref clk pd dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vdd 0 tolsar
-xload_dout7 dout7 0 cparasitic c=20f
-xload_dout6 dout6 0 cparasitic c=20f
-xload_dout5 dout5 0 cparasitic c=20f
-xload_dout4 dout4 0 cparasitic c=20f
-xload_dout3 dout3 0 cparasitic c=20f
-xload_dout2 dout2 0 cparasitic c=20f
-xload_dout1 dout1 0 cparasitic c=20f
-xload_dout0 dout0 0 cparasitic c=20f
-xload_eoc eoc 0 cparasitic c=20f
+.include converter.inc
 
 .control
 save v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(inp_source) v(inn_source) vvdd#branch vvref#branch
-+ v(inp) v(inn) v(vdd) v(xadc.track) v(xadc.top_p) v(xadc.top_n)
++ v(inp) v(inn) v(vdd) v(xadc.track) v(xadc.top_p) v(xadc.top_n) v(xadc.comp_clk) v(xadc.comp_p) v(xadc.comp_n)
 + v(xadc.xsample_p.boost_bottom) v(xadc.xsample_p.boost_top) v(xadc.xsample_p.charge) v(xadc.xsample_p.delay) v(xadc.xsample_p.gate) v(xadc.xsample_p.latch) v(xadc.xsample_p.latch_n) v(xadc.xsample_p.release) v(xadc.xsample_p.set) v(xadc.xsample_p.set_n) v(xadc.xsample_p.track_d) v(xadc.xsample_p.track_n) v(xadc.xsample_n.boost_bottom) v(xadc.xsample_n.boost_top) v(xadc.xsample_n.charge) v(xadc.xsample_n.delay) v(xadc.xsample_n.gate) v(xadc.xsample_n.latch) v(xadc.xsample_n.latch_n) v(xadc.xsample_n.release) v(xadc.xsample_n.set) v(xadc.xsample_n.set_n) v(xadc.xsample_n.track_d) v(xadc.xsample_n.track_n)
 tran 0.5n 2800n 0 5n
 
@@ -144,9 +119,16 @@ end
 print stress_v
 
 * WAVEFORMS FOR THE CODES
-linearize v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
+* At the simulator's own time points, since the residue and eoc setup need
+* edges finer than any fixed step.
+let top_p = v(xadc.top_p)
+let top_n = v(xadc.top_n)
+let comp_clk = v(xadc.comp_clk)
+let comp_p = v(xadc.comp_p)
+let comp_n = v(xadc.comp_n)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
+wrdata convert.dat v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(inp_source) v(inn_source) top_p top_n comp_clk comp_p comp_n
 .endc
 .end

@@ -4,7 +4,8 @@ set expected 16
 set phase_allowance_ns 100.0
 set vdd $env(SIGNOFF_VDD)
 set threshold [expr {$vdd / 2}]
-set table [adc::read_table [file join $env(SIGNOFF_DIR) convert.dat] $adc::columns]
+set table [adc::read_table [file join $env(SIGNOFF_DIR) convert.dat] \
+               [concat $adc::columns $adc::probe_columns]]
 
 # CONVERSIONS
 set conversions [adc::conversions $table $threshold]
@@ -43,3 +44,19 @@ if {[llength $conversions] == 0} {
     puts "wake_error_lsb = [expr {abs([dict get $first error])}]"
     puts "wake_ns = [expr {([dict get $first end] - $release) * 1e9 + $phase_allowance_ns}]"
 }
+
+# INSIDE THE CONVERSIONS
+# Withheld unless every conversion ended, so that their rows fail.
+if {[llength $conversions] != $expected} {
+    puts "held_error_lsb, residue_lsb and eoc_setup_ns are withheld"
+    exit
+}
+set held [adc::held_errors $table $conversions $threshold]
+puts "held sample at the MSB decision, LSB outward: [lmap value $held {format %+.3f $value}]"
+puts "held_error_lsb = [format %.4f [adc::worst $held]]"
+
+set residues [adc::residues $table $conversions $threshold]
+puts "residue_lsb = [format %.4f [adc::worst $residues]]"
+
+set setups [adc::eoc_setups $table $conversions $threshold]
+puts "eoc_setup_ns = [format %.4f [expr {[tcl::mathfunc::min {*}$setups] * 1e9}]]"

@@ -7,6 +7,7 @@ if {$verilog_file eq ""} {
 if {$spice_file eq ""} {
     set spice_file $root/build/$top.spice
 }
+set mos_budget 700
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set kit_spice $kit/spice/sg13g2_stdcell.spice
 set kit_verilog $kit/verilog/sg13g2_stdcell.v
@@ -28,11 +29,17 @@ proc read_text {path} {
     return $text
 }
 
-# KIT PORT ORDERS
+# KIT PORT ORDERS AND TRANSISTORS
 set text [string map {"\n+" " "} [read_text $kit_spice]]
+set cell {}
 foreach line [split $text "\n"] {
     if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
         set kit_pins($cell) [string tolower [regexp -all -inline {\S+} $pins]]
+        set kit_mos($cell) 0
+    } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+        set cell {}
+    } elseif {$cell ne {} && [regexp -nocase {^\s*[mx]\S*\s.*\msg13_lv_[np]mos\M} $line]} {
+        incr kit_mos($cell)
     }
 }
 
@@ -219,6 +226,7 @@ set bit_of(vss) vss
 
 set lines {}
 set number 0
+set mos 0
 array set count {}
 foreach instance [lsort -index 1 -dictionary $instances] {
     lassign $instance cell name connections
@@ -243,6 +251,7 @@ foreach instance [lsort -index 1 -dictionary $instances] {
         }
     }
     incr number
+    incr mos $kit_mos($cell)
     incr count($cell)
     lappend lines "X$number [join $nodes] $cell"
 }
@@ -269,4 +278,11 @@ foreach cell [lsort [array names count]] {
     puts [format "%4d %s" $count($cell) $cell]
 }
 puts "cells = $number"
+puts "mos = $mos"
 puts "wrote $spice_file"
+
+# Each MOS of the logic costs every whole-converter run its CPU time.
+if {$mos > $mos_budget} {
+    file delete -force $spice_file
+    fail "$mos MOS, more than the $mos_budget allowed"
+}

@@ -7,24 +7,18 @@ set ::env(TMPDIR) /tmp
 
 # READ
 read_liberty -lib $liberty
-read_slang $root/rtl/tolsar_logic.sv --top tolsar_logic --keep-hierarchy
+read_slang $root/rtl/tolsar_logic.sv --top tolsar_logic
 hierarchy -check -top tolsar_logic
-
-# FLOPS
-# The flop module has the ports of sg13g2_dfrbp_1, so its instances are retyped in place.
-chtype -set sg13g2_dfrbp_1 t:tolsar_logic_flop*
-hierarchy -top tolsar_logic
 
 # MAP
 synth -top tolsar_logic -flatten
-dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean -purge
 
 # CHECK
-# The logic's transistors dominate every whole-converter run, so the cell count is held.
+# The netlist writer holds the MOS count. No flop or latch may be left for synthesis to build.
 stat -liberty $liberty
 check -assert
-select -assert-max 59 t:sg13g2_*
+select -assert-none {t:$_*}
 
 write_verilog -noattr -noexpr $root/build/tolsar_logic.v

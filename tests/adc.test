@@ -132,3 +132,82 @@ test post-sine-missing {the sine post script fails without its table} -body {
 } -returnCodes error -match glob -result {*no waveform table*}
 
 cleanupTests
+
+# INSIDE A CONVERSION
+# One conversion from t = 0 to 19 with comparator starts at 0.75, 2.75, ..., 14.75
+# and decisions at 1.75, 3.75, ..., 15.75, comp_n and comp_p in turn. The top plates
+# hold input + offset and step after each decision. At the start at 4.75 they are
+# still off by residue, which is gone by the decision.
+proc inside {input offset residue} {
+    set lsb [expr {2.4 / 256}]
+    set times {}
+    foreach name {comp_clk comp_p comp_n top_p top_n} {
+        set $name {}
+    }
+    for {set step 0} {$step <= 40} {incr step} {
+        set time [expr {$step * 0.5}]
+        lappend times $time
+        set phase [expr {fmod($time, 2.0)}]
+        lappend comp_clk [expr {$time >= 1 && $time < 16 && $phase >= 1.0 ? 1.2 : 0.0}]
+        set deciding [expr {$time >= 2 && $time < 17 && $phase < 0.6}]
+        set bit [expr {int($time / 2)}]
+        lappend comp_p [expr {$deciding && $bit % 2 == 1 ? 1.2 : 0.0}]
+        lappend comp_n [expr {$deciding && $bit % 2 == 0 ? 1.2 : 0.0}]
+        set switched [expr {min(int(($time - 0.5) / 2), 8)}]
+        set level [expr {$input + $offset * $lsb - 0.01 * $switched}]
+        if {$time == 4.5 || $time == 5.0} {
+            set level [expr {$level + $residue * $lsb}]
+        }
+        lappend top_p [expr {0.6 + $level / 2}]
+        lappend top_n [expr {0.6 - $level / 2}]
+    }
+    set table [dict create time $times comp_clk $comp_clk comp_p $comp_p comp_n $comp_n \
+                   top_p $top_p top_n $top_n]
+    set conversion [dict create edge 0.5 end 19.0 input $input]
+    return [list $table $conversion]
+}
+
+test held-outward {a held sample pushed outward reads positive on either side} -body {
+    lassign [inside 0.3 0.4 0] table conversion
+    set up [adc::held_errors $table [list $conversion] 0.6]
+    lassign [inside -0.3 -0.4 0] table conversion
+    set down [adc::held_errors $table [list $conversion] 0.6]
+    lassign [inside -0.3 0.8 0] table conversion
+    set inward [adc::held_errors $table [list $conversion] 0.6]
+    lmap value [concat $up $down $inward] {format %.3f $value}
+} -result {0.400 0.400 -0.800}
+
+test residue-known {the residue left at one start is found, and twice it reads twice} -body {
+    lassign [inside 0.3 0 0.3] table conversion
+    set one [adc::worst [adc::residues $table [list $conversion] 0.6]]
+    lassign [inside 0.3 0 0.6] table conversion
+    set two [adc::worst [adc::residues $table [list $conversion] 0.6]]
+    list [format %.3f $one] [format %.3f $two]
+} -result {0.150 0.300}
+
+test residue-starts {a conversion without eight comparator starts fails} -body {
+    lassign [inside 0.3 0 0] table conversion
+    dict set conversion end 9.0
+    adc::residues $table [list $conversion] 0.6
+} -returnCodes error -match glob -result {*comparator starts*not 8}
+
+test held-no-decision {a conversion without a decision fails} -body {
+    lassign [inside 0.3 0 0] table conversion
+    dict set table comp_p [lrepeat 41 0.0]
+    dict set table comp_n [lrepeat 41 0.0]
+    adc::held_errors $table [list $conversion] 0.6
+} -returnCodes error -match glob -result {no comparator decision*}
+
+test worst-list {the largest magnitude in both orders, and none fails} -body {
+    list [adc::worst {0.1 -0.5}] [adc::worst {-0.5 0.1}] [catch {adc::worst {}}]
+} -result {0.5 0.5 1}
+
+test eoc-setup {setup from the last dout change, per conversion} -body {
+    set table [dict create time {0 1 2 3 4 5 6 7 8 9}]
+    foreach bit {7 6 5 4 3 2 1} {
+        dict set table dout$bit [lrepeat 10 0.0]
+    }
+    dict set table dout0 {0 0 1.2 1.2 1.2 1.2 1.2 0 0 0}
+    set conversions [list [dict create edge 0.2 end 4.0] [dict create edge 5.2 end 8.9]]
+    lmap value [adc::eoc_setups $table $conversions 0.6] {format %.2f $value}
+} -result {2.50 2.40}

@@ -1,30 +1,36 @@
-// Self-checking testbench of tolsar_logic around a behavioural comparator and array.
+// Self-checking testbench of the synthesised tolsar_logic with the kit's delays.
 `timescale 1ns/1ps
 
 module tolsar_logic_tb;
 
   localparam real PERIOD = 100.0;
   localparam real LSB = 2.4 / 256.0;
-  localparam real SETTLE = 0.01;               // zero-delay logic settles within this
+  localparam real TRACK_LIMIT = 0.5;           // clk rising to track falling
+  localparam real EOC_LIMIT = 0.3;             // least setup and hold of dout around eoc
+  localparam real EDGE_WINDOW = 1.5;           // clk edge to a flop-driven output
+  localparam real START_LIMIT = 3.0;           // clk rising to the first comparison
+  localparam real CONVERSION_LIMIT = 75.0;     // sampling edge to eoc
+  localparam real POLL = 0.1;
 
   logic clk = 1'b0;
   logic pd;
   logic comp_p = 1'b0;
   logic comp_n = 1'b0;
   wire track, comp_clk, eoc;
-  wire [6:0] dac_p, dac_n;
+  wire [6:0] decided, dac_n;
   wire [7:0] dout;
 
-  tolsar_logic dut (.clk, .pd, .comp_p, .comp_n, .track, .comp_clk, .dac_p, .dac_n, .dout, .eoc);
+  tolsar_logic dut (.clk, .pd, .comp_p, .comp_n, .track, .comp_clk, .decided, .dac_n, .dout, .eoc);
 
   always #(PERIOD / 2) clk = ~clk;
+
+  `include "state_elements.svh"
 
   // CASE BOOKKEEPING
   int passed = 0;
   int failed = 0;
   int case_errors = 0;
-  int unknown_outputs = 0;
-  logic checking = 1'b1;                       // cleared while a scrambled state recovers
+  logic checking = 1'b1;                       // cleared while a disturbed logic recovers
   realtime earliest_clock = 0.0;               // no comparison before this
   string case_name = "start";
   string misses[$];
@@ -51,21 +57,35 @@ module tolsar_logic_tb;
   endtask
 
   // COMPARATOR AND ARRAY MODEL
-  // The sampled differential input less the switched weights of both sides, in volts. Every
-  // bit of weight 2^k moves its top plate by 2^k LSB (vref 1.2 V over 128 units).
+  // The held differential input less the switched weights of both sides. A positive plate of
+  // weight 2^k falls while dout[k+1] and decided[k] are high, a negative one while dac_n[k] is
+  // high, and each moves its top plate by 2^k LSB.
   real vin = 0.0;
   real held = 0.0;
   real first_delay = 8.0;                      // MSB decision
   real later_delay = 2.5;                      // later decisions
   real reset_delay = 0.3;                      // clock low to both outputs low
-  int decisions = 0;
-  logic [6:0] expected_p = '0;
-  logic [6:0] expected_n = '0;
+  int decisions = 0;                           // since the last sample
+  logic [0:7] bits;                            // decisions as the logic must latch them
+  int tie_index = -1;                          // decision given to both outputs
+  int tie_pattern = 0;
+  bit tie_seen = 1'b0;
+  int stall_index = -1;                        // decision that never comes
+  int clock_edges = 0;
+  realtime last_clk_rise = -1.0;
+  realtime last_decision = -1.0;
+  realtime worst_restart = 0.0;                // decision to the next comparison
+  realtime worst_start = 0.0;                  // sampling edge to the first comparison
+
+  function automatic logic [6:0] positive_plates();
+    return dout[7:1] & decided;
+  endfunction
 
   function automatic real residue();
     real value = held;
+    logic [6:0] positive = positive_plates();
     for (int k = 0; k < 7; k++) begin
-      if (dac_p[k] === 1'b1) value -= (2.0 ** k) * LSB;
+      if (positive[k] === 1'b1) value -= (2.0 ** k) * LSB;
       if (dac_n[k] === 1'b1) value += (2.0 ** k) * LSB;
     end
     return value;
@@ -80,131 +100,201 @@ module tolsar_logic_tb;
     return (code - 128 + 0.5) * LSB;
   endfunction
 
-  function automatic void decide();
-    if (residue() > 0.0) begin
-      comp_p = 1'b1;
-      if (decisions < 7) expected_p[6 - decisions] = 1'b1;
-    end else begin
-      comp_n = 1'b1;
-      if (decisions < 7) expected_n[6 - decisions] = 1'b1;
+  // Plates of the decisions before comparison index, as positive and negative masks.
+  function automatic logic [13:0] expected_plates(int index);
+    logic [6:0] positive = '0;
+    logic [6:0] negative = '0;
+    for (int j = 0; j < index && j < 7; j++) begin
+      positive[6 - j] = bits[j];
+      negative[6 - j] = !bits[j];
     end
-    decisions++;
+    return {positive, negative};
   endfunction
 
-  // A decision needs the clock high for its whole delay, and the outputs return to 0 only
-  // after the clock has stayed low for the reset delay. Every clock edge restarts the wait.
-  realtime clock_edge = 0.0;
+  // Both outputs rise, together or 30 ps apart, and the latch resolves 100 ps later or never
+  // within the slot. The data latch must take the output that stays high.
+  task automatic tie();
+    case (tie_pattern)
+      0: begin comp_p = 1'b1; comp_n = 1'b1; end
+      1: begin comp_p = 1'b1; comp_n = 1'b1; #0.1; comp_p = 1'b0; end
+      2: begin comp_p = 1'b1; #0.03; comp_n = 1'b1; #0.1; comp_n = 1'b0; end
+      3: begin comp_n = 1'b1; #0.03; comp_p = 1'b1; #0.1; comp_p = 1'b0; end
+      4: begin comp_p = 1'b1; #0.03; comp_n = 1'b1; #0.1; comp_p = 1'b0; end
+      default: begin comp_n = 1'b1; #0.03; comp_p = 1'b1; end
+    endcase
+  endtask
 
-  always @(comp_clk) clock_edge = $realtime;
-
-  always begin : evaluate
-    realtime start;
-    wait (comp_clk === 1'b1);
-    start = $realtime;
-    #((decisions == 0) ? first_delay : later_delay);
-    if (comp_clk === 1'b1 && clock_edge <= start) begin
-      decide();
-      wait (comp_clk !== 1'b1);
+  task automatic comparison();
+    int edge_number = clock_edges;
+    int index = decisions;
+    real start_residue;
+    if (checking && pd === 1'b0) begin
+      if (track !== 1'b0) error("comparison started while tracking");
+      if (comp_p !== 1'b0 || comp_n !== 1'b0) error("comparison started before the outputs were reset");
+      if ($realtime < earliest_clock) error("comparator clocked before the first sample");
+      if (index > 7) error("a ninth comparison started");
+      else if ({positive_plates(), dac_n} !== expected_plates(index))
+        error($sformatf("plates %b/%b at comparison %0d, expected %b", positive_plates(), dac_n,
+                        index, expected_plates(index)));
+      if (index > 0 && $realtime - last_decision > worst_restart)
+        worst_restart = $realtime - last_decision;
+      if (index == 0 && $realtime - last_clk_rise > worst_start) worst_start = $realtime - last_clk_rise;
+      if (index == 0 && $realtime - last_clk_rise > START_LIMIT)
+        error($sformatf("comparator started %0.2f ns after the sampling edge", $realtime - last_clk_rise));
     end
-  end
+    start_residue = residue();
+    #((index == 0) ? first_delay : later_delay);
+    if (clock_edges != edge_number || index == stall_index || pd !== 1'b0) return;
+    if (checking && residue() != start_residue) error("array moved during a comparison");
+    decisions++;
+    last_decision = $realtime;
+    if (index == tie_index) begin
+      tie_seen = 1'b1;
+      tie();
+      if (index < 8) bits[index] = comp_p;
+    end else begin
+      if (start_residue > 0.0) comp_p = 1'b1;
+      else comp_n = 1'b1;
+      if (index < 8) bits[index] = start_residue > 0.0;
+    end
+  endtask
 
-  always begin : release_outputs
-    realtime start;
-    wait (comp_clk !== 1'b1 && (comp_p || comp_n));
-    start = $realtime;
+  task automatic comparator_reset();
+    int edge_number = clock_edges;
     #(reset_delay);
-    if (comp_clk !== 1'b1 && clock_edge <= start) begin
+    if (clock_edges == edge_number) begin
       comp_p = 1'b0;
       comp_n = 1'b0;
     end
+  endtask
+
+  // Every clock edge cancels what the comparator was about to do, and pd stops it.
+  always @(comp_clk) begin
+    clock_edges++;
+    if (comp_clk === 1'b1) fork comparison(); join_none
+    else fork comparator_reset(); join_none
   end
 
-  always @(posedge comp_clk) if (checking) begin
-    if (track !== 1'b0) error("comparison started while tracking");
-    if (comp_p || comp_n) error("comparison started before the outputs were reset");
-    if ($realtime < earliest_clock - SETTLE) error("comparator clocked before ready");
-    if (dac_p !== expected_p || dac_n !== expected_n)
-      error($sformatf("array %b/%b after %0d decisions, expected %b/%b",
-                      dac_p, dac_n, decisions, expected_p, expected_n));
-  end
-
-  // MONITORS
-  realtime last_rise = -1.0;
+  // SAMPLING MONITOR
   realtime last_track_rise = -1.0;
   realtime last_sample = -1.0;
-  realtime last_eoc = -1.0;
-  int expected_code = -1;
-  int conversions = 0;
-  real conversion_limit = 75.0;
+  realtime worst_track = 0.0;
+  int samples = 0;
 
-  always @(posedge clk) last_rise = $realtime;
+  always @(posedge clk) last_clk_rise = $realtime;
 
   always @(posedge track) last_track_rise = $realtime;
 
-  always @(posedge track or posedge pd) begin
-    decisions = 0;
-    expected_p = '0;
-    expected_n = '0;
-  end
+  always @(posedge pd) decisions = 0;
 
-  always @(negedge track) if (!pd) begin
+  always @(negedge track) if (pd === 1'b0) begin
     last_sample = $realtime;
+    samples++;
     held = vin;
-    expected_code = ideal_code(vin);
-    if (checking && $realtime - last_rise > SETTLE) error("sample taken away from a rising clk edge");
+    decisions = 0;
+    bits = 'x;
+    tie_seen = 1'b0;
+    if (checking) begin
+      if ($realtime - last_clk_rise > worst_track) worst_track = $realtime - last_clk_rise;
+      if ($realtime - last_clk_rise > TRACK_LIMIT)
+        error($sformatf("sample %0.3f ns after the rising clk edge", $realtime - last_clk_rise));
+      if (positive_plates() !== 7'b0 || dac_n !== 7'b0) error("plates switched at the sampling instant");
+      if (comp_clk !== 1'b0 || comp_p !== 1'b0 || comp_n !== 1'b0)
+        error("comparator active at the sampling instant");
+    end
   end
 
-  always @(negedge eoc) if (!pd) begin
-    #(SETTLE);
-    if (checking && !pd && $realtime - last_sample > 2.0 * SETTLE)
-      error("eoc fell away from a sampling instant");
-  end
+  always @(track, comp_clk) if (checking && track === 1'b1 && comp_clk === 1'b1)
+    error("comparator clocked while tracking");
+
+  logic reset_done = 1'b0;                     // pd has been high for a settling time
+
+  // Never both plates of one bit, not even for a moment.
+  always @(dout, decided, dac_n) if (checking && reset_done && (positive_plates() & dac_n) !== 7'b0)
+    error($sformatf("both plates of a bit switched: %b/%b", positive_plates(), dac_n));
+
+  // CONVERSION MONITOR
+  int conversions = 0;
+  realtime last_eoc = -1.0;
+  real conversion_limit = CONVERSION_LIMIT;
+  realtime worst_conversion = 0.0;
 
   always @(posedge eoc) begin
     last_eoc = $realtime;
     conversions++;
-    if (checking) begin
-      if (dout !== expected_code[7:0])
-        error($sformatf("code %0d, expected %0d", dout, expected_code));
+    if (checking && pd === 1'b0) begin
+      if (decisions != 8) error($sformatf("eoc after %0d decisions", decisions));
+      else if (dout !== bits) error($sformatf("code %0d, the decisions were %0d", dout, bits));
+      if (!tie_seen && dout !== ideal_code(held))
+        error($sformatf("code %0d, expected %0d", dout, ideal_code(held)));
+      if (tie_seen && (dout > ideal_code(held) + 1 || dout + 1 < ideal_code(held)))
+        error($sformatf("code %0d after a tie, expected %0d within 1", dout, ideal_code(held)));
       if ($realtime - last_sample > conversion_limit)
         error($sformatf("conversion took %0.1f ns", $realtime - last_sample));
+      if (conversion_limit == CONVERSION_LIMIT && $realtime - last_sample > worst_conversion)
+        worst_conversion = $realtime - last_sample;
     end
   end
 
-  // eoc and dout move in one time step here; the delayed copy tells which came first.
-  logic eoc_before = 1'b0;
+  always @(negedge eoc) if (checking && pd === 1'b0 && $realtime - last_clk_rise > EDGE_WINDOW)
+    error("eoc fell away from a sampling instant");
 
-  always @(eoc) eoc_before <= #(SETTLE) eoc;
+  // EOC TIMING
+  realtime last_dout_change = 0.0;
+  realtime last_eoc_fall = 0.0;
+  bit hold_open = 1'b0;
+  realtime least_setup = 1.0e9;
+  realtime least_hold = 1.0e9;
+  int setups = 0;
+  int holds = 0;
 
-  always @(dout) if (checking && eoc_before === 1'b1 && !pd) error("dout moved while eoc was high");
-
-  always @(dac_p, dac_n, track, comp_clk, pd) begin
-    #(SETTLE);
-    if (checking) begin
-      if ((dac_p & dac_n) !== 7'b0) error("both sides of one bit switched");
-      if (track === 1'b1 && (dac_p !== 7'b0 || dac_n !== 7'b0)) error("array switched while tracking");
-      if (track === 1'b1 && comp_clk !== 1'b0) error("comparator clocked while tracking");
+  always @(dout) begin
+    if (checking && pd === 1'b0) begin
+      if (eoc === 1'b1) error($sformatf("dout moved to %0d while eoc was high", dout));
+      if (hold_open) begin
+        if ($realtime - last_eoc_fall < least_hold) least_hold = $realtime - last_eoc_fall;
+        holds++;
+      end
     end
+    hold_open = 1'b0;
+    last_dout_change = $realtime;
   end
 
-  always @(track, comp_clk, dac_p, dac_n, dout, eoc) if ($realtime > 1.0)
-    if ((^{track, comp_clk, dac_p, dac_n, dout, eoc}) === 1'bx) begin
-      unknown_outputs++;
-      error($sformatf("unknown output: track %b comp_clk %b dac %b %b dout %b eoc %b", track, comp_clk,
-                      dac_p, dac_n, dout, eoc));
-    end
+  always @(posedge eoc) if (checking && pd === 1'b0) begin
+    if ($realtime - last_dout_change < least_setup) least_setup = $realtime - last_dout_change;
+    setups++;
+  end
+
+  always @(negedge eoc) begin
+    last_eoc_fall = $realtime;
+    hold_open = checking && pd === 1'b0;
+  end
+
+  always @(posedge pd, negedge checking) hold_open = 1'b0;
+
+  // UNKNOWN OUTPUTS
+  // Counted from a settling time after pd first rises, bit by bit, whatever the case.
+  logic [24:0] unknown_bits = '0;
+
+  always @(track, comp_clk, decided, dac_n, dout, eoc) if (reset_done) begin
+    logic [24:0] outputs;
+    outputs = {track, comp_clk, decided, dac_n, dout, eoc};
+    for (int i = 0; i < 25; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+        if (!unknown_bits[i])
+          error($sformatf("unknown output: track %b comp_clk %b decided %b dac_n %b dout %b eoc %b",
+                          track, comp_clk, decided, dac_n, dout, eoc));
+        unknown_bits[i] = 1'b1;
+      end
+  end
 
   task automatic check_reset_state(string when);
-    if ({track, comp_clk, dac_p, dac_n, dout, eoc} !== '0)
-      error($sformatf("%s: outputs %b %b %b %b %b %b, expected all 0", when, track, comp_clk,
-                      dac_p, dac_n, dout, eoc));
+    if ({track, comp_clk, decided, dac_n, dout, eoc} !== '0)
+      error($sformatf("%s: track %b comp_clk %b decided %b dac_n %b dout %b eoc %b, expected all 0",
+                      when, track, comp_clk, decided, dac_n, dout, eoc));
   endtask
 
   // STEPS
-  // Waits poll in small steps rather than fork a time-out, which older Icarus releases
-  // do not survive.
-  localparam real POLL = 0.05;
-
   task automatic wait_eoc(output bit seen, input real limit);
     realtime start = $realtime;
     int count = conversions;
@@ -212,54 +302,61 @@ module tolsar_logic_tb;
     seen = conversions != count;
   endtask
 
-  task automatic convert(int code);
-    bit seen;
+  // The input moves at a falling clk edge, and the conversion of the next rising edge is read.
+  task automatic convert(real value, output bit seen);
     @(negedge clk);
-    vin = level(code);
-    wait_eoc(seen, 2.0 * PERIOD);
+    vin = value;
+    @(posedge clk);
+    wait_eoc(seen, 1.5 * PERIOD);
     if (!seen) error("no eoc");
-    else if (dout !== code[7:0]) error($sformatf("read %0d for code %0d", dout, code));
+    else if (dout !== ideal_code(value))
+      error($sformatf("read %0d for %0.2f LSB, expected %0d", dout, value / LSB, ideal_code(value)));
   endtask
 
   // pd falls after_fall ns after a falling clk edge. The next falling edge starts tracking,
   // ready follows one period later and the rising edge after ready samples.
-  task automatic wake(real after_fall);
-    realtime released, track_rise, first_sample, expected_track;
+  task automatic wake(real after_fall, bit report);
+    realtime released, expected_track, expected_sample, tracking, first_sample;
     bit seen;
-    pd = 1'b1;
-    vin = level(2);
-    repeat (3) @(negedge clk);
+    @(negedge clk);
     #(after_fall);
     check_reset_state("in power-down");
     vin = level(253);
     pd = 1'b0;
     released = $realtime;
     expected_track = released + PERIOD - after_fall;
-    earliest_clock = expected_track + 1.5 * PERIOD;
+    expected_sample = expected_track + 1.5 * PERIOD;
+    earliest_clock = expected_sample;
     while (last_sample < released && $realtime - released < 4.0 * PERIOD) #(POLL);
-    track_rise = last_track_rise;
+    tracking = last_track_rise;
     first_sample = last_sample;
-    wait_eoc(seen, 2.0 * PERIOD);
+    wait_eoc(seen, 1.5 * PERIOD);
     earliest_clock = 0.0;
-    if (!seen) error("no first code");
-    else begin
-      if (track_rise - expected_track > SETTLE || expected_track - track_rise > SETTLE)
-        error($sformatf("tracking started %0.2f ns after pd, expected %0.2f", track_rise - released,
-                        expected_track - released));
-      if (first_sample - (expected_track + 1.5 * PERIOD) > SETTLE ||
-          expected_track + 1.5 * PERIOD - first_sample > SETTLE)
-        error($sformatf("first sample %0.2f ns after pd, expected %0.2f", first_sample - released,
-                        expected_track + 1.5 * PERIOD - released));
-      if (dout !== 8'd253) error($sformatf("first code %0d, expected 253", dout));
-      if (last_eoc - released > 350.0)
-        error($sformatf("wake took %0.1f ns", last_eoc - released));
-      $display("  pd %0.1f ns after a falling edge: first sample %0.1f ns, code out %0.1f ns after pd",
-               after_fall, first_sample - released, last_eoc - released);
+    if (!seen) begin
+      error("no first code");
+      return;
     end
+    if (tracking < expected_track || tracking > expected_track + EDGE_WINDOW)
+      error($sformatf("tracking started %0.2f ns after pd, expected %0.2f", tracking - released,
+                      expected_track - released));
+    if (first_sample < expected_sample || first_sample > expected_sample + TRACK_LIMIT)
+      error($sformatf("first sample %0.2f ns after pd, expected %0.2f", first_sample - released,
+                      expected_sample - released));
+    if (dout !== 8'd253) error($sformatf("first code %0d, expected 253", dout));
+    if (last_eoc - released > 350.0) error($sformatf("wake took %0.1f ns", last_eoc - released));
+    if (report)
+      $display("  pd %5.1f ns after a falling edge: tracking %5.1f, sample %5.1f, code out %5.1f ns after pd",
+               after_fall, tracking - released, first_sample - released, last_eoc - released);
   endtask
 
-  // Every flop of the RTL takes a random state. States that an active reset cannot hold are
-  // then cleared, as the level-sensitive reset of the kit flop would do.
+  task automatic power_down(int periods);
+    @(negedge clk);
+    pd = 1'b1;
+    vin = level(2);
+    repeat (periods) @(negedge clk);
+  endtask
+
+  // RANDOM STATES
   int seed;
 
   // The first draw after seeding and the low bits of $random are poorly spread.
@@ -267,59 +364,38 @@ module tolsar_logic_tb;
     return ($random(seed) >>> 16) & 1;
   endfunction
 
-  `define SCRAMBLE(flop) flop.state = random_bit();
-  `define CLEAR(flop) if (flop.RESET_B === 1'b0) flop.state = 1'b0;
+  function automatic int element(string name);
+    foreach (state_names[i]) if (state_names[i] == name) return i;
+    error($sformatf("no state element %s", name));
+    return 0;
+  endfunction
 
-  task automatic scramble_flops();
-    `SCRAMBLE(dut.awake_flop) `SCRAMBLE(dut.ready_flop) `SCRAMBLE(dut.busy_flop)
-    `SCRAMBLE(dut.valid_flop) `SCRAMBLE(dut.cycle[0].high_flop) `SCRAMBLE(dut.cycle[0].low_flop)
-    `SCRAMBLE(dut.cycle[1].high_flop) `SCRAMBLE(dut.cycle[1].low_flop)
-    `SCRAMBLE(dut.cycle[2].high_flop) `SCRAMBLE(dut.cycle[2].low_flop)
-    `SCRAMBLE(dut.cycle[3].high_flop) `SCRAMBLE(dut.cycle[3].low_flop)
-    `SCRAMBLE(dut.cycle[4].high_flop) `SCRAMBLE(dut.cycle[4].low_flop)
-    `SCRAMBLE(dut.cycle[5].high_flop) `SCRAMBLE(dut.cycle[5].low_flop)
-    `SCRAMBLE(dut.cycle[6].high_flop) `SCRAMBLE(dut.cycle[6].low_flop)
-    `SCRAMBLE(dut.cycle[7].high_flop) `SCRAMBLE(dut.cycle[7].low_flop)
-    `SCRAMBLE(dut.code[0].bit_flop) `SCRAMBLE(dut.code[1].bit_flop) `SCRAMBLE(dut.code[2].bit_flop)
-    `SCRAMBLE(dut.code[3].bit_flop) `SCRAMBLE(dut.code[4].bit_flop) `SCRAMBLE(dut.code[5].bit_flop)
-    `SCRAMBLE(dut.code[6].bit_flop) `SCRAMBLE(dut.code[7].bit_flop)
-  endtask
+  function automatic logic [STATE_ELEMENTS-1:0] random_states();
+    logic [STATE_ELEMENTS-1:0] state;
+    for (int i = 0; i < STATE_ELEMENTS; i++) state[i] = random_bit();
+    return state;
+  endfunction
 
-  task automatic clear_held_resets();
-    `CLEAR(dut.awake_flop) `CLEAR(dut.ready_flop) `CLEAR(dut.busy_flop) `CLEAR(dut.valid_flop)
-    `CLEAR(dut.cycle[0].high_flop) `CLEAR(dut.cycle[0].low_flop) `CLEAR(dut.cycle[1].high_flop)
-    `CLEAR(dut.cycle[1].low_flop) `CLEAR(dut.cycle[2].high_flop) `CLEAR(dut.cycle[2].low_flop)
-    `CLEAR(dut.cycle[3].high_flop) `CLEAR(dut.cycle[3].low_flop) `CLEAR(dut.cycle[4].high_flop)
-    `CLEAR(dut.cycle[4].low_flop) `CLEAR(dut.cycle[5].high_flop) `CLEAR(dut.cycle[5].low_flop)
-    `CLEAR(dut.cycle[6].high_flop) `CLEAR(dut.cycle[6].low_flop) `CLEAR(dut.cycle[7].high_flop)
-    `CLEAR(dut.cycle[7].low_flop) `CLEAR(dut.code[0].bit_flop) `CLEAR(dut.code[1].bit_flop)
-    `CLEAR(dut.code[2].bit_flop) `CLEAR(dut.code[3].bit_flop) `CLEAR(dut.code[4].bit_flop)
-    `CLEAR(dut.code[5].bit_flop) `CLEAR(dut.code[6].bit_flop) `CLEAR(dut.code[7].bit_flop)
-  endtask
-
-  task automatic scramble(int trial);
+  // Above seed 8 a conversion is also left pending, so that the sequencer keeps its states.
+  task automatic scramble_running(int trial);
     realtime start, recovered;
+    logic [STATE_ELEMENTS-1:0] state, written;
     int good;
     bit seen;
     seed = trial;
     void'($random(seed));
-    vin = level(37 + 23 * trial);
+    vin = level(37 + 13 * trial);
     @(negedge clk);
     #(PERIOD * (($random(seed) >>> 16) & 255) / 256.0);
     checking = 1'b0;
-    scramble_flops();
+    state = random_states();
     if (trial > 8) begin
-      dut.busy_flop.state = 1'b1;
-      dut.cycle[7].high_flop.state = 1'b0;
-      dut.cycle[7].low_flop.state = 1'b0;
+      state[element("busy_flop")] = 1'b1;
+      state[element("sequencer_7_last_step_flop")] = 1'b0;
     end
-    repeat (3) begin
-      #(SETTLE);
-      clear_held_resets();
-    end
+    write_states(state, written);
+    if (written !== state) error($sformatf("states %b written as %b", state, written));
     start = $realtime;
-    $display("  seed %0d: at %0.1f ns, busy %b, ready %b, cycles %b/%b, code %b", trial, start,
-             dut.busy, dut.ready, dut.high, dut.low, dut.dout);
     good = 0;
     recovered = -1.0;
     while (good < 3 && $realtime - start < 8.0 * PERIOD) begin
@@ -331,73 +407,123 @@ module tolsar_logic_tb;
     end
     checking = 1'b1;
     if (good < 3) error("no three correct conversions within 8 periods");
-    else begin
-      if (recovered - start > 4.0 * PERIOD)
-        error($sformatf("recovered after %0.1f ns", recovered - start));
-      $display("  seed %0d: correct conversions from %0.1f ns after the scramble", trial,
-               recovered - start);
-    end
-    convert(200 - trial);
+    else if (recovered - start > 4.0 * PERIOD)
+      error($sformatf("recovered %0.1f ns after the states were written", recovered - start));
+    $display("  seed %2d: states %b at %0.1f ns, correct from %0.1f ns later", trial, state,
+             start, recovered - start);
+    convert(level(200 - trial), seen);
+  endtask
+
+  task automatic scramble_powered_down(int trial);
+    logic [STATE_ELEMENTS-1:0] state, written;
+    seed = 100 + trial;
+    void'($random(seed));
+    power_down(1);
+    #(PERIOD * (($random(seed) >>> 16) & 255) / 256.0);
+    state = random_states();
+    write_states(state, written);
+    if (written !== state) error($sformatf("states %b written as %b", state, written));
+    #(10.0);
+    check_reset_state("10 ns after the states were written in power-down");
+    $display("  seed %2d: states %b written in power-down", trial, state);
+    repeat (2) @(negedge clk);
+    wake(PERIOD * (($random(seed) >>> 16) & 255) / 256.0, 1'b0);
   endtask
 
   // CASES
-  int codes[] = '{2, 253, 128, 127, 0, 255, 1, 254, 64, 191, 85, 170};
+  int edge_codes[] = '{126, 127, 128, 129, 130};
+  real slow_first[] = '{40.0, 60.0, 150.0};
+  int tie_codes[] = '{128, 176, 77};            // code edges at decisions 0, 3 and 7
+  int tie_indices[] = '{0, 3, 7};
+  string tie_names[] = '{"together, both stay", "together, comp_n stays", "comp_p 30 ps first and stays",
+                         "comp_n 30 ps first and stays", "comp_p 30 ps first, comp_n stays",
+                         "comp_n 30 ps first, both stay"};
 
   initial begin
+    string sdf;
     bit seen;
-    realtime sample;
+    realtime sample, stall_start;
+
+    begin_case("kit delays annotated");
+    if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, dut);
+    else error("no SDF given");
+    end_case();
 
     // pd rises just after time 0, so that its edge reaches flops that start unknown.
     begin_case("reset holds every output known and low");
     #0.1;
     pd = 1'b1;
-    #0.9;
-    check_reset_state("at 1 ns");
+    #10.0;
+    reset_done = 1'b1;
+    check_reset_state("10 ns after pd");
     repeat (3) @(posedge clk);
     #(PERIOD / 4);
     check_reset_state("after three periods");
     end_case();
 
     begin_case("first wake");
-    wake(30.0);
+    wake(30.0, 1'b1);
     end_case();
 
-    foreach (codes[i]) begin
-      begin_case($sformatf("code %0d", codes[i]));
-      convert(codes[i]);
-      end_case();
-    end
+    begin_case("every code centre from 0 to 255");
+    for (int c = 0; c < 256; c++) convert(level(c), seen);
+    end_case();
 
-    begin_case("eoc and dout timing");
+    begin_case("code edges next to mid-scale, both sides");
+    foreach (edge_codes[i]) begin
+      convert((edge_codes[i] - 128 + 0.05) * LSB, seen);
+      convert((edge_codes[i] - 128 - 0.05) * LSB, seen);
+    end
+    end_case();
+
+    begin_case("inputs beyond both ends of the range");
+    convert(-1.3, seen);
+    convert(1.3, seen);
+    convert(-128.01 * LSB, seen);
+    convert(127.99 * LSB, seen);
+    end_case();
+
+    begin_case("random inputs over the range");
+    seed = 7;
+    void'($random(seed));
+    for (int i = 0; i < 64; i++) convert((($random(seed) >>> 8) % 1200000) * 1.0e-6, seen);
+    for (int i = 0; i < 64; i++) convert(-((($random(seed) >>> 8) & 32'hffffff) % 1200000) * 1.0e-6, seen);
+    end_case();
+
+    // Tracking restarts at eoc or, when the conversion ends while clk is high, at the falling edge.
+    begin_case("eoc, comparator and tracking around a conversion");
     @(negedge clk);
     vin = level(99);
-    @(negedge track);
+    @(posedge clk);
     sample = $realtime;
-    if (eoc !== 1'b0) error("eoc still high at the sampling instant");
-    #(SETTLE);
-    if (comp_clk !== 1'b1) error("comparator not started at the sampling instant");
+    #(EDGE_WINDOW);
+    if (eoc !== 1'b0) error("eoc still high after the sampling edge");
     wait_eoc(seen, PERIOD);
-    #(SETTLE);
     if (!seen) error("no eoc");
     else begin
-      if (track !== 1'b1) error("tracking not restarted with eoc");
-      if (dac_p !== 7'b0 || dac_n !== 7'b0) error("array not returned with eoc");
       if (dout !== 8'd99) error($sformatf("code %0d, expected 99", dout));
-      $display("  conversion %0.1f ns with decisions of %0.1f and %0.1f ns", last_eoc - sample,
-               first_delay, later_delay);
+      $display("  conversion %0.1f ns with decisions of %0.1f and %0.1f ns, eoc with clk %b",
+               last_eoc - sample, first_delay, later_delay, clk);
+      wait (clk === 1'b0);
+      #(EDGE_WINDOW);
+      if (track !== 1'b1) error("tracking not restarted after eoc and the falling clk edge");
+      if (positive_plates() !== 7'b0 || dac_n !== 7'b0 || decided !== 7'b0)
+        error("array not returned after eoc");
     end
     @(negedge eoc);
-    if ($realtime - sample - PERIOD > SETTLE) error("eoc did not fall at the next sample");
+    if ($realtime - sample - PERIOD > EDGE_WINDOW) error("eoc did not fall at the next sample");
     end_case();
 
     for (int phase = 0; phase < 8; phase++) begin
-      begin_case($sformatf("wake at %0.1f ns after a falling edge", 0.5 + 12.5 * phase));
-      wake(0.5 + 12.5 * phase);
+      begin_case($sformatf("wake with pd released %0.1f ns after a falling edge", 0.5 + 12.5 * phase));
+      power_down(3);
+      wake(0.5 + 12.5 * phase, 1'b1);
       end_case();
     end
 
-    begin_case("wake just before a falling edge");
-    wake(99.5);
+    begin_case("wake with pd released 0.5 ns before a falling edge");
+    power_down(3);
+    wake(99.5, 1'b1);
     end_case();
 
     begin_case("power-down during a conversion");
@@ -406,56 +532,130 @@ module tolsar_logic_tb;
     @(negedge track);
     #(first_delay + 1.0);
     pd = 1'b1;
-    #(SETTLE);
-    check_reset_state("just after pd rose");
+    #(10.0);
+    check_reset_state("10 ns after pd rose");
     #(2.0 * PERIOD);
     check_reset_state("in power-down");
-    pd = 1'b0;
-    wait_eoc(seen, 4.0 * PERIOD);
-    if (!seen || dout !== 8'd140) error($sformatf("code %0d after power-down, expected 140", dout));
-    repeat (2) convert(140);
+    wake(20.0, 1'b0);
+    repeat (2) convert(level(140), seen);
     end_case();
 
-    // A comparator too slow for one period: the edge inside the conversion must not sample.
-    begin_case("edges during a slow conversion are ignored");
-    first_delay = 60.0;
-    later_delay = 8.0;
-    conversion_limit = 2.0 * PERIOD;
-    @(negedge clk);
-    vin = level(77);
-    @(negedge track);
-    sample = $realtime;
-    #(2.0 * PERIOD - 1.0);
-    if (last_sample != sample) error("sampled during the conversion");
-    if (eoc !== 1'b1 || dout !== 8'd77) error($sformatf("eoc %b, code %0d, expected 77", eoc, dout));
-    if (last_eoc - sample < PERIOD) error("slow conversion ended early");
-    vin = level(180);
-    wait_eoc(seen, 3.0 * PERIOD);
-    if (!seen || dout !== 8'd180) error($sformatf("next code %0d, expected 180", dout));
-    first_delay = 8.0;
-    later_delay = 2.5;
-    conversion_limit = 75.0;
-    @(posedge eoc);
-    end_case();
-
-    // Above seed 8 a conversion is also left pending, so that the bit-cycle flops keep
-    // their random states.
-    for (int trial = 1; trial <= 16; trial++) begin
-      begin_case($sformatf("scrambled flops, seed %0d", trial));
-      scramble(trial);
+    // A comparator too slow for one period: the edges inside the conversion must not sample.
+    foreach (slow_first[i]) begin
+      begin_case($sformatf("edges during a conversion with a %0.0f ns MSB decision are ignored",
+                           slow_first[i]));
+      first_delay = slow_first[i];
+      later_delay = 8.0;
+      conversion_limit = 4.0 * PERIOD;
+      @(negedge clk);
+      vin = level(77);
+      @(negedge track);
+      sample = $realtime;
+      wait_eoc(seen, 4.0 * PERIOD);
+      if (!seen) error("no eoc");
+      else begin
+        if (last_sample != sample) error("sampled during the conversion");
+        if (dout !== 8'd77) error($sformatf("code %0d, expected 77", dout));
+        $display("  conversion %0.1f ns, eoc with clk %b", last_eoc - sample, clk);
+      end
+      vin = level(180);
+      @(negedge track);
+      if ($realtime - sample - PERIOD * $ceil((last_eoc - sample) / PERIOD) > TRACK_LIMIT ||
+          $realtime - sample - PERIOD * $ceil((last_eoc - sample) / PERIOD) < -TRACK_LIMIT)
+        error("next sample not on the first rising edge after the conversion");
+      wait_eoc(seen, 4.0 * PERIOD);
+      if (!seen || dout !== 8'd180) error($sformatf("next code %0d, expected 180", dout));
+      first_delay = 8.0;
+      later_delay = 2.5;
+      conversion_limit = CONVERSION_LIMIT;
+      convert(level(181), seen);
       end_case();
     end
 
+    // The input sits on the code edge where the tied decision is made, so either answer is
+    // within 1 LSB, and the monitors check that one plate moved and the code follows it.
+    for (int pattern = 0; pattern < 6; pattern++) begin
+      begin_case($sformatf("both outputs high, %s", tie_names[pattern]));
+      tie_pattern = pattern;
+      foreach (tie_codes[i]) begin
+        @(negedge clk);
+        vin = (tie_codes[i] - 128) * LSB;
+        @(posedge clk);
+        tie_index = tie_indices[i];
+        wait_eoc(seen, 1.5 * PERIOD);
+        tie_index = -1;
+        vin = level(30 + 40 * i);
+        if (!seen) error($sformatf("no eoc after a tie at decision %0d", tie_indices[i]));
+        else if (!tie_seen) error("no tie was given");
+        else $display("  tie at decision %0d: code %0d, ideal %0d", tie_indices[i], dout,
+                      ideal_code((tie_codes[i] - 128) * LSB));
+        convert(level(30 + 40 * i), seen);
+      end
+      end_case();
+    end
+
+    // The logic has no time-out, so a comparison that never ends holds the conversion until pd.
+    begin_case("a comparator that never decides is recovered by pd");
+    @(negedge clk);
+    vin = level(222);
+    @(negedge track);
+    stall_index = 3;
+    stall_start = $realtime;
+    checking = 1'b0;
+    repeat (3) @(posedge clk);
+    #(EDGE_WINDOW);
+    $display("  decision %0d of 0 to 7 held back for %0.0f ns: comp_clk %b, track %b, eoc %b, %s",
+             stall_index, $realtime - stall_start, comp_clk, track, eoc,
+             last_sample > stall_start ? "sampled again" : "no sample since");
+    stall_index = -1;
+    checking = 1'b1;
+    power_down(2);
+    check_reset_state("in power-down after the stall");
+    wake(40.0, 1'b0);
+    convert(level(12), seen);
+    end_case();
+
+    for (int trial = 1; trial <= 16; trial++) begin
+      begin_case($sformatf("random states with pd low, seed %0d", trial));
+      scramble_running(trial);
+      end_case();
+    end
+
+    for (int trial = 1; trial <= 8; trial++) begin
+      begin_case($sformatf("random states with pd high, seed %0d", trial));
+      scramble_powered_down(trial);
+      end_case();
+    end
+
+    begin_case($sformatf("dout holds %0.1f ns before eoc rises and after it falls", EOC_LIMIT));
+    if (setups == 0 || holds == 0) error("no eoc edge measured");
+    if (least_setup < EOC_LIMIT) error($sformatf("setup %0.3f ns", least_setup));
+    if (least_hold < EOC_LIMIT) error($sformatf("hold %0.3f ns", least_hold));
+    $display("  %0d setups and %0d holds measured", setups, holds);
+    end_case();
+
+    begin_case($sformatf("track falls within %0.1f ns of clk rising", TRACK_LIMIT));
+    if (worst_track <= 0.0) error("no delay from clk to track, so the kit delays were not annotated");
+    if (worst_track > TRACK_LIMIT) error($sformatf("track fell %0.3f ns after clk", worst_track));
+    end_case();
+
     $display("conversions = %0d", conversions);
+    $display("samples = %0d", samples);
+    $display("track_ns = %0.3f", worst_track);
+    $display("eoc_setup_ns = %0.3f", least_setup);
+    $display("eoc_hold_ns = %0.3f", least_hold);
+    $display("conversion_ns = %0.2f", worst_conversion);
+    $display("start_ns = %0.3f", worst_start);
+    $display("restart_ns = %0.3f", worst_restart);
     foreach (misses[i]) $display("miss: %s", misses[i]);
     $display("failures = %0d", failed);
-    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_outputs = %0d", $countones(unknown_bits));
     $display("logic: %0d passed, %0d failed", passed, failed);
     $finish;
   end
 
   initial begin
-    #200000.0;
+    #400000.0;
     $display("FAIL watchdog at %0.1f ns in %s", $realtime, case_name);
     $display("logic: %0d passed, %0d failed", passed, failed + 1);
     $finish;

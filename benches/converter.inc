@@ -1,0 +1,24 @@
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvref vref_source 0 {vref}
+rvref vref_source vref 10
+
+* CLOCK AND POWER-DOWN DRIVERS
+rclk clk_source clk 50
+rpd pd_source pd 50
+
+* INPUT SOURCE IMPEDANCE
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* CONVERTER AND ITS OUTPUT LOADS
+xadc inp inn vref clk pd dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vdd 0 tolsar
+xload_dout7 dout7 0 cparasitic c=20f
+xload_dout6 dout6 0 cparasitic c=20f
+xload_dout5 dout5 0 cparasitic c=20f
+xload_dout4 dout4 0 cparasitic c=20f
+xload_dout3 dout3 0 cparasitic c=20f
+xload_dout2 dout2 0 cparasitic c=20f
+xload_dout1 dout1 0 cparasitic c=20f
+xload_dout0 dout0 0 cparasitic c=20f
+xload_eoc eoc 0 cparasitic c=20f
