@@ -260,6 +260,25 @@ proc adc::residues {table conversions threshold} {
     return $result
 }
 
+# Time between successive decisions inside each conversion: the bit cycles after
+# the MSB, which include the delay for the array. Each conversion must hold eight.
+proc adc::bit_cycles {table conversions threshold} {
+    set decisions [decision_times $table $threshold]
+    set result {}
+    foreach conversion $conversions {
+        set edge [dict get $conversion edge]
+        set end [dict get $conversion end]
+        set inside [lmap time $decisions {expr {$time > $edge && $time < $end ? $time : [continue]}}]
+        if {[llength $inside] != 8} {
+            error "[llength $inside] decisions in the conversion at $edge, not 8"
+        }
+        foreach previous [lrange $inside 0 end-1] next [lrange $inside 1 end] {
+            lappend result [expr {$next - $previous}]
+        }
+    }
+    return $result
+}
+
 # Time from the last change of any dout bit to eoc rising, for each conversion.
 proc adc::eoc_setups {table conversions threshold} {
     set times [dict get $table time]

@@ -64,59 +64,23 @@ let power_uw = -1e6*(supply*idd_on + reference*iref_on)
 print power_uw
 
 * SAMPLER STRESS
-* Every gate, source and drain pair of both samplers over the whole run. Gate to
-* substrate is left out, as the switch's channel is on whenever its gate is high.
-let stress_v = 0
-foreach side p n
-  let pair = vector(43) * 0
-  let pair[0] = vecmax(abs(v(xadc.track)))
-  let pair[1] = vecmax(abs(v(xadc.track)-v(xadc.xsample_{$side}.track_n)))
-  let pair[2] = vecmax(abs(v(xadc.xsample_{$side}.track_n)))
-  let pair[3] = vecmax(abs(v(xadc.track)-v(vdd)))
-  let pair[4] = vecmax(abs(v(xadc.xsample_{$side}.track_n)-v(vdd)))
-  let pair[5] = vecmax(abs(v(xadc.xsample_{$side}.track_d)-v(xadc.xsample_{$side}.track_n)))
-  let pair[6] = vecmax(abs(v(xadc.xsample_{$side}.track_d)))
-  let pair[7] = vecmax(abs(v(xadc.xsample_{$side}.track_d)-v(vdd)))
-  let pair[8] = vecmax(abs(v(xadc.xsample_{$side}.set_n)-v(xadc.xsample_{$side}.track_d)))
-  let pair[9] = vecmax(abs(v(xadc.xsample_{$side}.set_n)))
-  let pair[10] = vecmax(abs(v(xadc.xsample_{$side}.set_n)-v(vdd)))
-  let pair[11] = vecmax(abs(v(xadc.xsample_{$side}.delay)-v(xadc.xsample_{$side}.set_n)))
-  let pair[12] = vecmax(abs(v(xadc.xsample_{$side}.delay)))
-  let pair[13] = vecmax(abs(v(xadc.xsample_{$side}.delay)-v(vdd)))
-  let pair[14] = vecmax(abs(v(xadc.xsample_{$side}.charge)-v(xadc.xsample_{$side}.delay)))
-  let pair[15] = vecmax(abs(v(xadc.xsample_{$side}.charge)))
-  let pair[16] = vecmax(abs(v(xadc.xsample_{$side}.charge)-v(vdd)))
-  let pair[17] = vecmax(abs(v(xadc.xsample_{$side}.charge)-v(xadc.xsample_{$side}.release)))
-  let pair[18] = vecmax(abs(v(xadc.xsample_{$side}.release)))
-  let pair[19] = vecmax(abs(v(xadc.xsample_{$side}.release)-v(vdd)))
-  let pair[20] = vecmax(abs(v(xadc.xsample_{$side}.gate)-v(in{$side})))
-  let pair[21] = vecmax(abs(v(xadc.xsample_{$side}.gate)-v(xadc.top_{$side})))
-  let pair[22] = vecmax(abs(v(xadc.top_{$side})-v(in{$side})))
-  let pair[23] = vecmax(abs(v(xadc.xsample_{$side}.boost_bottom)-v(xadc.xsample_{$side}.gate)))
-  let pair[24] = vecmax(abs(v(xadc.xsample_{$side}.boost_bottom)-v(in{$side})))
-  let pair[25] = vecmax(abs(v(xadc.xsample_{$side}.boost_bottom)-v(xadc.xsample_{$side}.charge)))
-  let pair[26] = vecmax(abs(v(xadc.xsample_{$side}.boost_bottom)))
-  let pair[27] = vecmax(abs(v(xadc.xsample_{$side}.gate)-v(vdd)))
-  let pair[28] = vecmax(abs(v(xadc.xsample_{$side}.boost_top)-v(xadc.xsample_{$side}.gate)))
-  let pair[29] = vecmax(abs(v(xadc.xsample_{$side}.boost_top)-v(vdd)))
-  let pair[30] = vecmax(abs(v(xadc.xsample_{$side}.boost_top)-v(xadc.xsample_{$side}.latch_n)))
-  let pair[31] = vecmax(abs(v(xadc.xsample_{$side}.latch)-v(xadc.xsample_{$side}.latch_n)))
-  let pair[32] = vecmax(abs(v(xadc.xsample_{$side}.boost_top)-v(xadc.xsample_{$side}.latch)))
-  let pair[33] = vecmax(abs(v(xadc.xsample_{$side}.boost_bottom)-v(xadc.xsample_{$side}.latch_n)))
-  let pair[34] = vecmax(abs(v(xadc.xsample_{$side}.boost_bottom)-v(xadc.xsample_{$side}.latch)))
-  let pair[35] = vecmax(abs(v(xadc.xsample_{$side}.gate)-v(xadc.xsample_{$side}.latch_n)))
-  let pair[36] = vecmax(abs(v(xadc.xsample_{$side}.latch)-v(vdd)))
-  let pair[37] = vecmax(abs(v(xadc.xsample_{$side}.latch)-v(xadc.xsample_{$side}.release)))
-  let pair[38] = vecmax(abs(v(xadc.xsample_{$side}.set)-v(xadc.xsample_{$side}.set_n)))
-  let pair[39] = vecmax(abs(v(xadc.xsample_{$side}.set)-v(vdd)))
-  let pair[40] = vecmax(abs(v(xadc.xsample_{$side}.gate)-v(xadc.xsample_{$side}.set)))
-  let pair[41] = vecmax(abs(v(xadc.xsample_{$side}.gate)-v(xadc.xsample_{$side}.latch)))
-  let pair[42] = vecmax(abs(v(xadc.xsample_{$side}.latch)-v(xadc.xsample_{$side}.set)))
-  if vecmax(pair) > stress_v
-    let stress_v = vecmax(pair)
-  end
-end
-print stress_v
+set stress_track = xadc.track
+set stress_vdd = vdd
+set stress_sampler = xadc.xsample_p
+set stress_in = inp
+set stress_top = xadc.top_p
+.include stress.inc
+let stress_p = stress_v
+let stress_bulk_p = stress_bulk_v
+set stress_sampler = xadc.xsample_n
+set stress_in = inn
+set stress_top = xadc.top_n
+.include stress.inc
+let stress_n = stress_v
+let stress_bulk_n = stress_bulk_v
+let stress_v = (stress_p + stress_n + abs(stress_p - stress_n)) / 2
+let stress_bulk_v = (stress_bulk_p + stress_bulk_n + abs(stress_bulk_p - stress_bulk_n)) / 2
+print stress_v stress_bulk_v
 
 * WAVEFORMS FOR THE CODES
 * At the simulator's own time points, since the residue and eoc setup need

@@ -48,7 +48,7 @@ if {[llength $conversions] == 0} {
 # INSIDE THE CONVERSIONS
 # Withheld unless every conversion ended, so that their rows fail.
 if {[llength $conversions] != $expected} {
-    puts "held_error_lsb, residue_lsb and eoc_setup_ns are withheld"
+    puts "held_error_lsb, residue_lsb, bit_cycle_ns, conversion_ns and eoc_setup_ns are withheld"
     exit
 }
 set held [adc::held_errors $table $conversions $threshold]
@@ -57,6 +57,11 @@ puts "held_error_lsb = [format %.4f [adc::worst $held]]"
 
 set residues [adc::residues $table $conversions $threshold]
 puts "residue_lsb = [format %.4f [adc::worst $residues]]"
+
+set cycles [adc::bit_cycles $table $conversions $threshold]
+puts "bit_cycle_ns = [format %.4f [expr {[adc::worst $cycles] * 1e9}]]"
+puts "conversion_ns = [format %.4f [expr {[adc::worst [lmap conversion $conversions {
+    expr {[dict get $conversion end] - [dict get $conversion edge]}}]] * 1e9}]]"
 
 set setups [adc::eoc_setups $table $conversions $threshold]
 puts "eoc_setup_ns = [format %.4f [expr {[tcl::mathfunc::min {*}$setups] * 1e9}]]"

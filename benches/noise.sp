@@ -43,41 +43,10 @@ vholdn holdn 0 0
 hsensep sensep 0 vholdp 1
 hsensen sense sensep vholdn -1
 
+* KLU has no noise analysis, so this deck alone uses the sparse solver.
+.option sparse
+
 .control
-foreach cm 0.6 0.1
-  alterparam vcm = $cm
-  reset
-
-  * INTEGRATION TIME
-  tran 5p 12n
-  let half = v(vdd)[0] / 2
-  let level = 0.9 * v(vdd)[0]
-  meas tran tclock when v(clk)=$&half rise=1
-  meas tran tlatch when v(xcore.xcomparator.latchp)=$&level fall=1
-  meas tran drainp find v(xcore.xcomparator.firstp) at=tlatch
-  meas tran drainn find v(xcore.xcomparator.firstn) at=tlatch
-  let window = tlatch - tclock
-  let hold = (drainp + drainn) / 4
-  set window = $&window
-  echo "cm $cm: window $window s, drains held at $&hold V"
-
-  * INPUT-REFERRED DENSITY
-  alter rholdp = 1m
-  alter rholdn = 1m
-  alter vholdp dc = $&hold
-  alter vholdn dc = $&hold
-  noise v(sense) vdiff dec 20 100k 100G
-  setplot previous
-  let x = pi * frequency * $window
-  let weight = (sin(x) / x)^2
-  let variance = integ(inoise_spectrum^2 * weight)
-  let total = sqrt(variance[length(variance) - 1]) * 1000
-  set total_$cm = $&total
-  let white = inoise_spectrum[40]
-  echo "cm $cm: $&white V/rtHz at 10 MHz, $&total mV rms"
-end
-
-echo "vn_cm600_mv = $total_0.6"
-echo "vn_cm100_mv = $total_0.1"
+.include noise_measure.inc
 .endc
 .end

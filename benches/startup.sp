@@ -6,7 +6,8 @@ bias start-up after a supply ramp and after power-down release
 * v(vbp), copies the reference current. The comparator tail mirrors the same gate
 * at the same current density, so its current settles with the replica. The
 * start current is read 1 us after the ramp and 300 ns after the release, when
-* the first conversion may already run.
+* the first conversion may already run, and the power-down current 100 ns before
+* the release.
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -31,27 +32,6 @@ vsense replica drain 0
 edrain drain 0 xcore.vbp 0 1
 
 .control
-tran 1n 17u
-let current = i(vsense)
-
-* START CURRENT
-meas tran ramp_current find current at=11u
-meas tran release_current find current at=14.3001u
-meas tran settled_current find current at=16.9u
-meas tran supply_pd find i(vdd) at=13.9u
-meas tran reference_pd find i(vreference) at=13.9u
-let start_ua = min(ramp_current, release_current) * 1e6
-
-* SETTLING AFTER RELEASE
-let release = 14.0001u
-let band = abs(current - settled_current) - 0.1 * settled_current
-let outside = (band gt 0) * (time gt release) * time
-let settle_ns = (vecmax(outside) - release) * 1e9
-
-let pd_ua = -(supply_pd + reference_pd) * 1e6
-echo "reference current: $&ramp_current A after the ramp, $&release_current A 300 ns after release"
-echo "power-down current from vdd and vref: $&pd_ua uA"
-echo "settle_ns = $&settle_ns"
-echo "start_ua = $&start_ua"
+.include startup_measure.inc
 .endc
 .end

@@ -1,12 +1,13 @@
 Design review
 =============
 
-Each finding against the plan is stated as the case that fails, with the fix that the
-design carries and the run or test that shows it. R1 to R8 came from the review of the
-plan before any circuit was drawn, C1 to C3 from a second reading of the plan. Figures
-come from the runs named in the README. The convert and sine decks do not yet run to
-their end in ngspice (Design failures, Whole converter), so the cases that they cover
-are built into those decks but not yet shown by a completed run.
+Each finding is stated as the case that fails, with the fix that the design carries
+and the run or test that shows it. R1 to R8 came from the review of the plan before any
+circuit was drawn, C1 to C3 from a second reading of the plan, D1 to D9 from the review
+of the first circuit, E1 to E3 from the review of the changed plan, and L1 to L6 from the
+review of the changed SAR control's structure, which a reviewer who had only the
+specification, the plan and a description of the structure read before it was built.
+Figures come from the runs named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +94,10 @@ are built into those decks but not yet shown by a completed run.
        pending conversion with no valid bit position, and a sequencer that waits for its eighth
        decision could wait forever while every later clk edge is ignored.
      - serious
-     - The bit cycles need no reset to make progress: while busy, the first undecided cycle
-       always takes the next comparator edge, so any state ends within eight decisions and the
-       normal sequence resumes. No change of the ignore rule was needed.
-     - logic testbench, random flop states with pd low
+     - The step register fills with ones from busy, so any state reaches the last step within
+       eight decisions, which ends the conversion, and while busy is clear every step flop is
+       held clear. No change of the ignore rule was needed.
+     - logic testbench, random flop and latch states with pd low and with pd high
    * - C3
      - DC inputs in ascending order step by about 17 LSB, so incomplete tracking after a late
        conversion leaves only a fraction of an LSB, while a step from code 2 to 253 would be
@@ -106,3 +107,140 @@ are built into those decks but not yet shown by a completed run.
        at every corner, and each new input is applied 1 ns after the sampling edge, so its
        tracking time is what the conversion leaves.
      - convert (dc_error)
+   * - D1
+     - For a small input both comparator outputs pass vdd/2 for about 100 ps, and the old
+       logic clocked the high and the low flop of a bit from the two outputs separately, so
+       both plates of a bit could switch (up to 64 LSB off).
+     - serious
+     - The comparator's output stage lets only one output rise: each output is a NOR of its
+       latch node and a high-threshold sense of the other. The logic takes one decision event
+       per rising edge of the OR of the outputs, and the bit's polarity is the one value held
+       in its data latch, so one plate moves whatever the outputs do.
+     - rows decision_loser (decision bench at +-1, 30, 100 and 300 uV at 0.6 and 0.05 V
+       common mode, every corner) and double_event_plates, double_event_code (the transistor
+       logic with the second output 30 ps late at every decision, every corner); logic
+       testbench
+   * - D2
+     - At ss the switch gate stayed high for 1.2 ns after track fell, so an input moved 1 ns
+       after the clk edge leaked into the held sample, up to 8 LSB.
+     - serious
+     - The switch turns off hard at the edge: a wider bottom-plate discharge device (XMQ) and
+       an early charge edge on the hold edge only. The path from clk to track is one kit gate
+       pair with no flop in it.
+     - project row sampler_hold (input stepping 1 ns after track falls, with 0.5 and 2 ns
+       printed) on the sampler bench at every corner; convert keeps its input change 1 ns after
+       the edge; input hold time in the README's ports table
+   * - D3
+     - The converter decks overrode the configuration's tolerances with their own option
+       line and stopped in ngspice, and the sine deck's operating point failed on the bias's
+       resistor branch, which floated in power-down.
+     - serious
+     - One set of tolerances in the configuration (gear, reltol 1e-4, KLU, a 1 Tohm shunt) and
+       no option line in the converter decks. The noise deck alone selects the sparse solver,
+       because KLU has no noise analysis. The open resistor branch is tied to vref in
+       power-down.
+     - convert and sine run to their end at every corner in CI
+   * - D4
+     - The old logic's 1104 MOS made 96% of every whole-converter step, so convert took about
+       30 CPU minutes a corner and sine about 65.
+     - serious
+     - The SAR control is 50 cells and 700 MOS, which the netlist writer counts and holds.
+     - mos printed by make logic; the CPU table in the README
+   * - D5
+     - Powered up with pd low and track high, the boost capacitor reached only 0.40 V at ss
+       and the first sample was 17.7 LSB off.
+     - moderate
+     - The boost capacitor charges after any power-up, whatever the logic's state.
+     - project row on the sampler bench with vdd ramping from zero and track high, every corner
+   * - D6
+     - The stress row could not tell a boost overstress from edge overshoot, and the boosted
+       NMOS saw drain to bulk up to vin plus vdd against the kit's 1.6 V rating.
+     - moderate
+     - The stress row stays. The NMOS of the floating domain sit in an isolated p-well tied to
+       the boost capacitor's bottom plate, and a second figure holds every device pair of the
+       sampler, bulk included, to 1.6 V.
+     - rows stress (convert) and stress_bulk (sampler bench)
+   * - D7
+     - Before the MSB switched, the held sample was pushed outward by 0.3 to 0.5 LSB.
+     - moderate
+     - The comparator now starts a delay cell after the sampling edge, once the switch is off,
+       and the switch turns off hard. The held error is measured at every conversion.
+     - project row held_error (convert, every corner)
+   * - D8
+     - The MSB settled to 0.1 LSB 2.2 ns after its driver input at ss, while the delay before
+       the next comparison was about 0.9 ns.
+     - moderate
+     - The next comparison starts three delay cells after the comparator's outputs return to
+       0, which itself is three delay cells after the decision, so the array has about five
+       delay cells from the plate switch.
+     - project rows array_residue (convert, every corner) and array_settle (array bench)
+   * - D9
+     - eoc rose one gate after dout changed; the noise deck silently reused a stale window
+       when its latch measure failed; the measurements inside the decks had no known-answer
+       tests.
+     - moderate
+     - eoc rises a delay cell and a flop reset after the last dout change. Every deck
+       measure that another line uses withholds its figure when it fails. Each deck
+       measurement has a known-answer deck under tests/decks.
+     - eoc_setup_ns printed by convert; logic testbench (setup and hold at least 0.3 ns at
+       three Liberty corners); tests/core_decks.test and tests/sampler_decks.test
+   * - E1
+     - A logic budget of 450 MOS cannot hold a sound control.
+     - serious
+     - 700 MOS with the structure of L1 to L6.
+     - mos printed by make logic
+   * - E2
+     - The plan's CPU table did not add up, and a separate agreement bench could not rerun the
+       converter within its time.
+     - serious
+     - Agreement is judged in the convert bench itself once the model exists; budgets of 20
+       CPU minutes for convert, 40 for sine and 180 for make test.
+     - CPU table in the README, which also says where the budget is missed
+   * - E3
+     - At ss, -40 C and 1.32 V the delay cells are faster while the array is not, and a
+       sampler turn-off through a flop adds its clock-to-output delay.
+     - moderate
+     - The delay after each decision counts from the delayed decision that clocks the step
+       flops, and the sampler turns off through two gates from clk.
+     - array_residue and bit_cycle rows; crossings run at ss_cold_high
+   * - L1
+     - The data latches that drive the positive plates kept the last code through tracking,
+       so the next sample was taken with those plates at ground (about 64 LSB for a set MSB).
+     - serious
+     - The positive plate's driver in the array is a NAND of the data latch and the bit's
+       step flop, which clears at the end of every conversion.
+     - convert (dc_error); logic testbench, codes over many inputs
+   * - L2
+     - The next bit's latch opens during the reset half of every decision and takes the old
+       decision, which moved that bit's plate early.
+     - serious
+     - Fixed by L1's gating; the step flops are also clocked a delay cell after the
+       decision, so a stale value has left the latch before its plate can follow it.
+     - array_residue row; logic testbench
+   * - L3
+     - A comparison in which the comparator never decides stalls the converter until pd.
+     - moderate
+     - No fix. The comparator always decides within its slot (decision bench, 1 uV at every
+       corner), and a watchdog flop would cost 34 of the 700 MOS.
+     - logic testbench, a comparator that never decides, recovered by pd
+   * - L4
+     - Clearing the data latches at the start of a conversion left dout only a few hundred
+       ps of hold after eoc fell.
+     - minor
+     - The data latches are not cleared at the start; each bit changes only at its own
+       decision.
+     - logic testbench, dout hold after eoc falls
+   * - L5
+     - comp_p drives the eight data latches and comp_n one gate, so the outputs are loaded
+       unequally.
+     - minor
+     - A 3.5 um by 3.5 um cap_cmim on comp_n matches the latches' input capacitance.
+     - decision and convert benches through the top level
+   * - L6
+     - The conversion at the plan's slowest comparator (18 ns MSB, 4 ns later) comes close to
+       75 ns, and the settling delay counts from the comparator's outputs, not from the
+       captured decision.
+     - minor
+     - The step flops are clocked by the delayed decision and the settling chain follows
+       them, so the array's time counts from the capture.
+     - project rows bit_cycle and conversion_time (convert, every corner)

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built, with its cause and the
-fix that the design now carries. All were seen in schematic simulations.
+Each entry is a failure met while the circuit was built, with its cause and the fix
+that the design now carries. All were seen in schematic simulations.
 
 Sampler
 -------
@@ -76,11 +76,49 @@ SAR control
   pulse lasted about 0.4 ns, which delay cells filter, and comp_clk glitched. The clock now
   falls and rises only through the delayed valid, so the pulse outlives the line.
 - **76 cells.** read_slang flattened the hierarchy and the flop mapper chose Q-only flops
-  plus inverters. A flop module with the ports of sg13g2_dfrbp_1 is now kept and retyped, so
-  Q_N comes free and the logic is 55 cells.
+  plus inverters. A flop module with the ports of sg13g2_dfrbp_1 was kept and retyped, so
+  Q_N came free and the first logic was 55 cells.
+- **1104 MOS.** The 28 flops of the first logic held 952 of its 1104 MOS and made 96% of
+  every whole-converter step. The control was rebuilt as eight step flops and eight data
+  latches that also hold dout (700 MOS).
+- **Synthesis chose by area, not by transistors.** ABC built the latch enables from and3
+  cells (8 MOS) where a nor3 on the flops' Q_N (6 MOS) serves, and put 702 MOS where 698
+  were planned. The enables, the plate gates and the gates on the clk-to-track path are
+  now kit cells in the RTL, which also keeps each of them one gate with no hazard.
+- **Two ports on one net.** With the data latches driving the positive plates directly,
+  dout and dac_p were the same nets and the SPICE netlist cannot alias two ports. The
+  positive plate's driver now takes dout and the bit's step flop itself (next entry).
+- **Positive plates held through tracking.** Found in the structure's review before it was
+  built: data latches that drove the plates directly kept the last code through tracking,
+  and the next bit's latch took the old decision during the comparator's reset. Each
+  positive plate's driver in the array is now a NAND of its data latch and its step flop,
+  and the step flops are clocked a delay cell after the decision.
 
 Whole converter
 ---------------
+
+- **Tolerances overridden by the decks.** The converter decks' own option line (reltol
+  1e-3, vntol 1e-3) came after the configuration's and replaced it, and the loose
+  truncation tolerance let a step cross a comparator regeneration, where PSP's Newton
+  steps produced NaN. The decks now carry no option line and every bench runs with gear,
+  reltol 1e-4, KLU and a 1 Tohm shunt, with which convert runs to its end at tt, ss and ff.
+- **Operating point without KLU.** With the sparse solver the convert deck's operating
+  point failed (singular matrix) on the bias's resistor branch, which floated in
+  power-down. KLU passed it, and the branch is now tied to vref in power-down.
+- **KLU has no noise analysis.** ngspice stops .noise under KLU, and an `option sparse`
+  in the control section comes too late, after the circuit is parsed. The noise deck
+  alone selects the sparse solver in a line of its own.
+- **CPU time.** A conversion costs about 2400 time points (30% of them rejected) of about
+  3.9 Newton iterations, at 9.6 ms an iteration for about 830 MOS, so about 95 CPU seconds.
+  trtol 10 saved 5%, and bypass and maxord 3 changed nothing, so none was taken. See the
+  README's CPU table.
+- **Residue at the fast corner.** The array's own MSB settles within 0.016 LSB 1.5 ns after
+  its drive at ff (array bench), but the convert deck's residue, from each comparator start
+  to its decision, reads up to 0.109 LSB at ff. The change is largest after the MSB for
+  inputs near mid-scale, where one top plate ends near 0 V, and it runs on smoothly through
+  the comparator start. It follows the comparator's reset and start, whose kick through the
+  more strongly conducting input device decays slowly, and not the array's settling. It
+  stays listed in signoff/pending.
 
 - **ngspice stopped within the first conversions.** With method=gear and reltol 1e-3,
   the convert and sine decks stopped with 'timestep too small, trouble with node vref'

@@ -18,9 +18,12 @@ xstart vbp kick vbn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 * POWER-DOWN
 * With pd high the resistor branch is opened as well, because the wide device
 * alone leaks about 1 uA at 125 C.
+* The open branch is held at vref rather than vss, so the wide device has no
+* voltage across it and its leakage stays cut.
 xpdinvp pdb pd vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives static gates
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives static gates
 xoffp vbp pdb vref vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tail and reference off
 xoffn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror gate off
 xoffkick kick pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ start-up off
+xtie bottom pdb vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the open branch
 .ends tolsar_bias

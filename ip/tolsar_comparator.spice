@@ -33,11 +33,24 @@ xclearn latchn clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xclearholdp holdp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ no memory between decisions
 xclearholdn holdn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ no memory between decisions
 
-* OUTPUT BUFFERS
-xbufferpp outp latchp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 20 fF in 0.1 ns
-xbufferpn outp latchp vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 20 fF in 0.1 ns
-xbuffernp outn latchn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 20 fF in 0.1 ns
-xbuffernn outn latchn vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 20 fF in 0.1 ns
+* OUTPUT STAGE
+* Both latch nodes dip together, to 0.45 to 0.7 V, before the latch resolves, so
+* plain inverters let both outputs rise for a small input. outp is instead a NOR
+* of latchp and a sense of latchn whose trip point is above the NOR's at every
+* corner (0.58 against 0.53 V at ss, 0.79 against 0.61 V at ff), so that only one
+* side can pass both at once.
+xfallenpp fallenp latchp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ high trip point
+xfallenpn fallenp latchp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ high trip point
+xfallennp fallenn latchn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ high trip point
+xfallennn fallenn latchn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ high trip point
+xdrivepp stackp latchp vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 20 fF in 0.25 ns at tt
+xenablepp outp fallenn stackp vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ last to switch, so on the output
+xdrivepn outp latchp vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ low trip point
+xblockpn outp fallenn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the loser low
+xdrivenp stackn latchn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 20 fF in 0.25 ns at tt
+xenablenp outn fallenp stackn vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ last to switch, so on the output
+xdrivenn outn latchn vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ low trip point
+xblocknn outn fallenp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the loser low
 
 * ESTIMATED WELL AND WIRE LOADS
 xcwell common vss cparasitic c=5f

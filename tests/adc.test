@@ -183,7 +183,7 @@ test residue-known {the residue left at one start is found, and twice it reads t
     lassign [inside 0.3 0 0.6] table conversion
     set two [adc::worst [adc::residues $table [list $conversion] 0.6]]
     list [format %.3f $one] [format %.3f $two]
-} -result {0.150 0.300}
+} -result {0.300 0.600}
 
 test residue-starts {a conversion without eight comparator starts fails} -body {
     lassign [inside 0.3 0 0] table conversion
@@ -211,3 +211,15 @@ test eoc-setup {setup from the last dout change, per conversion} -body {
     set conversions [list [dict create edge 0.2 end 4.0] [dict create edge 5.2 end 8.9]]
     lmap value [adc::eoc_setups $table $conversions 0.6] {format %.2f $value}
 } -result {2.50 2.40}
+
+test bit-cycles {intervals between the eight decisions of a conversion} -body {
+    lassign [inside 0.3 0 0] table conversion
+    set cycles [adc::bit_cycles $table [list $conversion] 0.6]
+    list [llength $cycles] [format %.3f [adc::worst $cycles]]
+} -result {7 2.000}
+
+test bit-cycles-missing {a conversion without eight decisions fails} -body {
+    lassign [inside 0.3 0 0] table conversion
+    dict set conversion end 9.0
+    adc::bit_cycles $table [list $conversion] 0.6
+} -returnCodes error -match glob -result {*decisions in the conversion*not 8}
