@@ -47,8 +47,10 @@ crossings: logic
 	$(MAKE) -j $(JOBS) $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	tclsh scripts/crossings.tcl doc/crossings.rst $(CROSSING_BENCHES:%=build/crossings/%.txt)
 
+# A row missed at a crossing is a result to record, so the exit status goes into the file.
 build/crossings/%.txt: FORCE
-	signoff sim signoff/crossings/crossings.toml $* --corner $(CROSSING_CORNERS) > $@.part
+	signoff sim signoff/crossings/crossings.toml $* --corner $(CROSSING_CORNERS) > $@.part 2>&1 \
+		|| echo "signoff sim ended with status $$?" >> $@.part
 	mv $@.part $@
 
 FORCE:

@@ -175,11 +175,7 @@ proc adc::worst_error {conversions} {
     if {[llength $conversions] == 0} {
         error "no conversions to judge"
     }
-    set worst 0
-    foreach conversion $conversions {
-        set worst [expr {max($worst, abs([dict get $conversion error]))}]
-    }
-    return $worst
+    return [worst [lmap conversion $conversions {dict get $conversion error}]]
 }
 
 # INSIDE A CONVERSION
@@ -308,7 +304,7 @@ proc adc::worst {values} {
     if {[llength $values] == 0} {
         error "no values to judge"
     }
-    set worst 0.0
+    set worst 0
     foreach value $values {
         set worst [expr {max($worst, abs($value))}]
     }

@@ -3,7 +3,7 @@ tolsar array settling of the MSB plate into its real loads
 .include ../ip/tolsar_sampler.spice
 .include ../ip/tolsar_core.spice
 
-* The samplers hold 0.6 V on both top plates from 20 ns. At 30 ns the positive MSB
+* The samplers track 0.6 V and hold it on both top plates from 20 ns. At 30 ns the positive MSB
 * plate falls, driven as the logic drives it: dout7 is already high and decided6
 * rises with a standard-cell edge. The settling time runs from decided6 at vdd/2 to
 * the top-plate difference staying within 0.1 LSB of its value 15 ns later.
@@ -11,15 +11,17 @@ tolsar array settling of the MSB plate into its real loads
 .csparam lsb={2.4/256}
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vreference vreference 0 {vref}
+* Supplies and input ramp up over 10 ns, since an operating point at full supply
+* fails in the samplers' isolated p-wells.
+vdd vdd 0 pwl(0 0 10n {vdd})
+vreference vreference 0 pwl(0 0 10n {vref})
 rreference vreference vref 10
 
 * SAMPLERS AND COMPARATOR AS TOP-PLATE LOADS
-vcommon common 0 0.6
+vcommon common 0 pwl(0 0 10n 0.6)
 rinp common inp 200
 rinn common inn 200
-vtrack track_source 0 pwl(0 0 2n 0 2.2n {vdd} 20n {vdd} 20.15n 0)
+vtrack track_source 0 pwl(0 0 10n {vdd} 20n {vdd} 20.15n 0)
 rtrack track_source track 500
 xsample_p inp top_p track vdd 0 tolsar_sampler
 xsample_n inn top_n track vdd 0 tolsar_sampler
@@ -31,13 +33,13 @@ xcore top_p top_n comp_clk outp outn pd vref vdd 0 tolsar_core
 * Every control is low but dout7; decided6 rises through a gate-like source resistance.
 vdecided decided_source 0 pwl(0 0 30n 0 30.15n {vdd})
 rdecided decided_source decided6 1k
-vdata data6 0 {vdd}
+vdata data6 0 pwl(0 0 10n {vdd})
 xdac top_p top_n data6 0 0 0 0 0 0 decided6 0 0 0 0 0 0 0 0 0 0 0 0 0 vref 0 tolsar_cdac
 
 .control
 save v(top_p) v(top_n) v(decided6) v(vdd)
 tran 5p 45n
-let half = v(vdd)[0] / 2
+let half = vecmax(v(vdd)) / 2
 let difference = v(top_p) - v(top_n)
 meas tran launch when v(decided6)=$&half rise=1
 meas tran final find difference at=45n

@@ -17,12 +17,12 @@ tolsar conversion of 16 DC inputs after a wake from power-down
 * Rising edges at 50 ns + k 100 ns. pd falls 2 ns before the falling edge at 600 ns,
 * the phase that leaves the bias the least time, and rises again after the last code.
 vclk clk_source 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-vpd pd_source 0 pwl(0 {vdd} 597.9n {vdd} 598.1n 0 2344.9n 0 2345.1n {vdd})
+vpd pd_source 0 pwl(0 0 10n {vdd} 597.9n {vdd} 598.1n 0 2344.9n 0 2345.1n {vdd})
 
 * INPUTS
-* Held at a distant code during power-down, moved as pd falls, then changed 1 ns
-* after each sampling edge.
-vinp inp_source 0 pwl(0 {lp(hold)} 597.9n {lp(hold)} 598.1n {lp(c0)}
+* They ramp up with the supplies, are held at a distant code during power-down,
+* move as pd falls, and then change 1 ns after each sampling edge.
+vinp inp_source 0 pwl(0 0 10n {lp(hold)} 597.9n {lp(hold)} 598.1n {lp(c0)}
 + 751.0n {lp(c0)} 751.2n {lp(c1)} 851.0n {lp(c1)} 851.2n {lp(c2)}
 + 951.0n {lp(c2)} 951.2n {lp(c3)} 1051.0n {lp(c3)} 1051.2n {lp(c4)}
 + 1151.0n {lp(c4)} 1151.2n {lp(c5)} 1251.0n {lp(c5)} 1251.2n {lp(c6)}
@@ -31,7 +31,7 @@ vinp inp_source 0 pwl(0 {lp(hold)} 597.9n {lp(hold)} 598.1n {lp(c0)}
 + 1751.0n {lp(c10)} 1751.2n {lp(c11)} 1851.0n {lp(c11)} 1851.2n {lp(c12)}
 + 1951.0n {lp(c12)} 1951.2n {lp(c13)} 2051.0n {lp(c13)} 2051.2n {lp(c14)}
 + 2151.0n {lp(c14)} 2151.2n {lp(c15)})
-vinn inn_source 0 pwl(0 {ln(hold)} 597.9n {ln(hold)} 598.1n {ln(c0)}
+vinn inn_source 0 pwl(0 0 10n {ln(hold)} 597.9n {ln(hold)} 598.1n {ln(c0)}
 + 751.0n {ln(c0)} 751.2n {ln(c1)} 851.0n {ln(c1)} 851.2n {ln(c2)}
 + 951.0n {ln(c2)} 951.2n {ln(c3)} 1051.0n {ln(c3)} 1051.2n {ln(c4)}
 + 1151.0n {ln(c4)} 1151.2n {ln(c5)} 1251.0n {ln(c5)} 1251.2n {ln(c6)}

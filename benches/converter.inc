@@ -1,6 +1,8 @@
 * SUPPLIES
-vvdd vdd 0 {vdd}
-vvref vref_source 0 {vref}
+* Both ramp up over 10 ns with pd high, since an operating point at full supply
+* fails in the sampler's isolated p-well (NaN in its well diode).
+vvdd vdd 0 pwl(0 0 10n {vdd})
+vvref vref_source 0 pwl(0 0 10n {vref})
 rvref vref_source vref 10
 
 * CLOCK AND POWER-DOWN DRIVERS

@@ -4,12 +4,15 @@ tolsar spectrum of a -1 dBFS sine, 15 cycles in 32 coherent samples
 * CLOCK AND POWER-DOWN
 * Rising edges at 50 ns + k 100 ns; the first sample is taken at 250 ns.
 vclk clk_source 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-vpd pd_source 0 pwl(0 {vdd} 97.9n {vdd} 98.1n 0)
+vpd pd_source 0 pwl(0 0 10n {vdd} 97.9n {vdd} 98.1n 0)
 
 * INPUTS
-* 15/32 of 10 MS/s, 1.0695 V peak differential (-1 dBFS of 1.2 V).
-vinp inp_source 0 sin(0.6 0.534758 4.6875meg 0 0 30)
-vinn inn_source 0 sin(0.6 0.534758 4.6875meg 0 0 210)
+* 15/32 of 10 MS/s, 1.0695 V peak differential (-1 dBFS of 1.2 V). They ramp up
+* with the supplies, so that no junction of the samplers is forward biased at the
+* start.
+vramp ramp 0 pwl(0 0 10n 1)
+binp inp_source 0 v = v(ramp) * (0.6 + 0.534758 * sin(2 * pi * 4.6875e6 * time + pi / 6))
+binn inn_source 0 v = v(ramp) * (0.6 + 0.534758 * sin(2 * pi * 4.6875e6 * time + 7 * pi / 6))
 .include converter.inc
 
 .control

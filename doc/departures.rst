@@ -1,8 +1,8 @@
 Departures from the plan
 ========================
 
-The first circuit follows the plan's blocks, ports and budgets, with the departures below.
-Each was made for a reason found in simulation of the schematic.
+The circuit follows the plan's blocks, ports and budgets, with the departures below.
+Each was made for a reason found in simulation of the schematic or in a review.
 
 - **Sampler gate driver.** The plan's bootstrapped switch is the classic one with a
   protected pull-down. Its protection device sees vin plus a threshold at rest and up to
@@ -18,5 +18,25 @@ Each was made for a reason found in simulation of the schematic.
   that it feeds, so the vdd port of tolsar_bias is unused.
 - **Tail current.** The tail mirrors 8 times a 3 uA reference (about 24 uA at tt), and
   each first-stage drain carries a 14 fF integration capacitor, which set the noise.
-- **Logic.** 55 cells, 28 of them flops. The bit cycles are two flops each, clocked by
-  the comparator's outputs, so no reset is needed to make progress from any state.
+- **Logic.** 50 cells and 700 MOS: two wake flops, a busy flop, eight step flops clocked a
+  delay cell after each decision, eight data latches that are also dout, five delay cells
+  and single gates. The latch enables, the plate gates and the clk-to-track path are kit
+  cells written into the RTL, so that each is one gate with no hazard and the MOS count
+  does not depend on how synthesis maps them.
+- **Positive plate drivers.** The data latches hold the code between conversions, so a
+  positive plate must not follow its latch alone. Its driver in the array is a NAND of the
+  latch and the bit's step flop, in the vref domain, with series pull-downs twice as wide
+  as a plain driver's. The negative plates keep plain inverter drivers fed by a NOR in the
+  logic. The logic therefore has a decided[6:0] port in place of dac_p[6:0], and dout7 to
+  dout1 also reach the array.
+- **dout loading.** dout7 to dout1 drive the positive plate drivers as well as the pins, so
+  the datasheet load of 20 fF a pin is part of their timing.
+- **Comparator output stage.** Each output is a NOR of its latch node and a high-threshold
+  sense of the other latch node, so that only one output can rise. Decisions are 0.35 to
+  0.5 ns slower than with plain inverters.
+- **Sampler well.** The NMOS of the floating domain sit in one isolated p-well (the kit's
+  isolbox) tied to the boost capacitor's bottom plate, so no device sees more than the
+  capacitor's voltage to its bulk.
+- **Noise deck solver.** Every simulation takes the configuration's options, which include
+  KLU. ngspice has no noise analysis under KLU, so the noise deck alone selects the sparse
+  solver in a line of its own. It sets no tolerance.

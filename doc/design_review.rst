@@ -116,10 +116,10 @@ Figures come from the runs named in the README.
        latch node and a high-threshold sense of the other. The logic takes one decision event
        per rising edge of the OR of the outputs, and the bit's polarity is the one value held
        in its data latch, so one plate moves whatever the outputs do.
-     - rows decision_loser (decision bench at +-1, 30, 100 and 300 uV at 0.6 and 0.05 V
-       common mode, every corner) and double_event_plates, double_event_code (the transistor
-       logic with the second output 30 ps late at every decision, every corner); logic
-       testbench
+     - rows loser_share and small_decision (decision bench at +-1, 30, 100 and 300 uV at
+       0.6 and 0.05 V common mode, every corner) and double_event_plates, double_event_code
+       (the transistor logic with the second output 30 ps late at every decision, every
+       corner); logic testbench
    * - D2
      - At ss the switch gate stayed high for 1.2 ns after track fell, so an input moved 1 ns
        after the clk edge leaked into the held sample, up to 8 LSB.
@@ -139,7 +139,7 @@ Figures come from the runs named in the README.
        no option line in the converter decks. The noise deck alone selects the sparse solver,
        because KLU has no noise analysis. The open resistor branch is tied to vref in
        power-down.
-     - convert and sine run to their end at every corner in CI
+     - convert runs to its end at every corner and sine at tt in CI
    * - D4
      - The old logic's 1104 MOS made 96% of every whole-converter step, so convert took about
        30 CPU minutes a corner and sine about 65.
@@ -151,7 +151,10 @@ Figures come from the runs named in the README.
        and the first sample was 17.7 LSB off.
      - moderate
      - The boost capacitor charges after any power-up, whatever the logic's state.
-     - project row on the sampler bench with vdd ramping from zero and track high, every corner
+     - project rows sampler_powerup (met: one hold after the ramp recovers the boost) and
+       sampler_powerup_first (unmet: the first sample, with no hold before it, is out of reach
+       inside the sampler after three attempts, Design failures, Sampler); the datasheet asks
+       for pd high while the supplies ramp
    * - D6
      - The stress row could not tell a boost overstress from edge overshoot, and the boosted
        NMOS saw drain to bulk up to vin plus vdd against the kit's 1.6 V rating.
@@ -159,7 +162,8 @@ Figures come from the runs named in the README.
      - The stress row stays. The NMOS of the floating domain sit in an isolated p-well tied to
        the boost capacitor's bottom plate, and a second figure holds every device pair of the
        sampler, bulk included, to 1.6 V.
-     - rows stress (convert) and stress_bulk (sampler bench)
+     - rows stress (convert; unmet at ff, Design failures, Sampler), stress_bulk (convert)
+       and sampler_stress_bulk (sampler bench)
    * - D7
      - Before the MSB switched, the held sample was pushed outward by 0.3 to 0.5 LSB.
      - moderate
@@ -220,8 +224,8 @@ Figures come from the runs named in the README.
    * - L3
      - A comparison in which the comparator never decides stalls the converter until pd.
      - moderate
-     - No fix. The comparator always decides within its slot (decision bench, 1 uV at every
-       corner), and a watchdog flop would cost 34 of the 700 MOS.
+     - No fix. The comparator decides within its slot even for 1 uV (row small_decision at
+       every corner), and a watchdog flop would cost 34 of the 700 MOS.
      - logic testbench, a comparator that never decides, recovered by pd
    * - L4
      - Clearing the data latches at the start of a conversion left dout only a few hundred

@@ -34,6 +34,33 @@ Sampler
   on-resistance to 271 ohm. The boost capacitor grew to 24 um by 24 um (860 fF).
 - **Switch width.** 8 um put about 8 fF on the top plate and 6 um gave 252 ohm at ss,
   so the switch is 7 um wide.
+- **Slow hold at ss.** The switch gate stayed high for 1.2 ns after track fell, so an input
+  moved 1 ns after the edge leaked into the held sample (up to 8 LSB). XMQ went from 1 to
+  8 um, XMN5 from 0.3 to 2 um and XMN2 from 2 to 4 um. Turn-off is now 384, 238 and 170 ps
+  at ss, tt and ff.
+- **Latch dropout at tracking start.** With the faster hold edge the bottom plate rose
+  faster than the weak keeper XMPA could hold the latch against XCK, and the boost fell to
+  0.75 V at tt. XMIN is now 0.5 um and XMPA 0.5/0.13 um, and the sampler bench prints the
+  boost while tracking.
+- **Drain to bulk above the kit's rating.** The floating domain's NMOS saw up to 2.37 V
+  between drain and bulk at ff. They now sit in an isolated p-well tied to the bottom
+  plate, which brings every bulk pair under the gate, source and drain maximum.
+- **Boost leak while tracking at ff, 125 C, 1.08 V.** In the isolated well the floating NMOS
+  lost their reverse body bias and the boost leaks about 0.12 V/us while the switch tracks.
+  The on-resistance probe, which tracked for 10.7 us, opened at 4.3 us. The probe now
+  tracks for 36 ns. Tracking longer than about 1 us loses the boost, which matters only if
+  the clock stops while pd is low.
+- **First sample after a power-up with track high.** With pd low the flops can wake with
+  track high, and while the switch is on the boost cannot exceed vdd - vin, so the first
+  sample is off (84.7, 45.7 and 4.2 LSB at ss, tt and ff). Three attempts failed: XMPC's
+  gate from release (the boost while tracking dropped to 0.66 to 0.72 V), an extra PMOS
+  from vdd to the boost top plate (the boost collapsed to 0.49 to 0.69 V), and a slow XMP5
+  as a power-on hold (it follows the 10 us ramp and broke normal sampling). One hold
+  recovers it, so every later sample is right. Holding pd high during power-up avoids it.
+- **Stress at ff.** Control-node overshoot of 1 to 50 mV on the vdd-domain inverters reads
+  1.372 V against the 1.32 V row. A wider XMN2 with 20 fF on release gave 1.369 V and broke
+  the 0.5 ns hold case, and the first inverter alone overshoots to 1.332 V from a 150 ps
+  track edge, so the row stays unmet.
 
 Comparator and bias
 -------------------
@@ -65,6 +92,17 @@ Comparator and bias
 - **Start-up from leakage.** Without its start device the beta multiplier still starts from
   leakage, in about 1.7 us at tt and 76 ns at ff, and always during a supply ramp. The startup
   bench therefore reads the start current 300 ns after pd release.
+- **Both comparator outputs rising.** For a small input both latch nodes dip together to
+  0.45 to 0.7 V, under the output inverters' trip point, and the losing output peaked at
+  0.84 of vdd at tt and 0.92 at ff for 1 uV. The outputs are now NORs of one latch node and
+  a high-threshold sense of the other. With the first sizing the sense and the NOR tripped
+  at nearly the same level and the loser still reached 0.14 of vdd at ff; a wider NOR NMOS
+  and a stronger sense PMOS separate them (0.58 against 0.53 V at ss). The worst losing
+  peak is now 0.024 of vdd.
+- **Long sense NMOS.** A 0.15/1 um sense NMOS discharged slowly and cost 0.5 ns; a
+  minimum-length one fixed it.
+- **Tie to vss restored the leakage.** Tying the open resistor branch to vss in power-down
+  let the wide device leak 1.2 uA at ff; the tie goes to vref.
 - **Unguarded offset search.** An offset outside the bisection range would have read as no
   shift. The range is now +-50 mV and a result at its edge prints no figure.
 
