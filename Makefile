@@ -45,7 +45,8 @@ convert: logic
 crossings: logic
 	@mkdir -p build/crossings
 	$(MAKE) -j $(JOBS) $(CROSSING_BENCHES:%=build/crossings/%.txt)
-	tclsh scripts/crossings.tcl doc/crossings.rst $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	tclsh scripts/crossings.tcl doc/crossings.rst $(CROSSING_BENCHES:%=build/signoff/crossings.sim.%/spec/values.csv) \
+		$(CROSSING_BENCHES:%=build/crossings/%.txt)
 
 # A row missed at a crossing is a result to record, so the exit status goes into the file.
 build/crossings/%.txt: FORCE

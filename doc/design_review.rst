@@ -168,7 +168,10 @@ Figures come from the runs named in the README.
      - Before the MSB switched, the held sample was pushed outward by 0.3 to 0.5 LSB.
      - moderate
      - The comparator now starts a delay cell after the sampling edge, once the switch is off,
-       and the switch turns off hard. The held error is measured at every conversion.
+       and the switch turns off hard (D2). With both, the outward push is gone: the held
+       sample is pulled inward by 0.02 to 0.21 LSB in proportion to the input, an attenuation
+       of about 0.15% at the sampling instant, at every corner. Which of the two changes
+       removed the push was not isolated.
      - project row held_error (convert, every corner)
    * - D8
      - The MSB settled to 0.1 LSB 2.2 ns after its driver input at ss, while the delay before

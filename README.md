@@ -15,67 +15,92 @@ stops every static current, and the first conversion started after its release i
  vinn ──► tolsar_sampler ──► top_n ┤◄── bottom plates ─── 64..1 units of 40 fF a side,
                   ▲                │                       vref-domain drivers,
                   │ track          ▼                       vref decoupling
-                  │         tolsar_core                         ▲
-                  │   double-tail comparator, rppd bias         │ dac_p[6:0], dac_n[6:0]
+                  │         tolsar_core                         ▲ dout[7:1], decided[6:0],
+                  │   double-tail comparator, rppd bias         │ dac_n[6:0]
                   │           │ comp_p/comp_n ▲ comp_clk        │
                   └───────────┴───────────────┴── tolsar_logic ─┘
  clk ─────────────────────────────────────────► asynchronous SAR ──► dout[7:0], eoc
- pd  ─────────────────────────────────────────► control, 55 cells
+ pd  ─────────────────────────────────────────► control, 50 cells, 700 MOS
 ```
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| vinp, vinn | analog in | 0 to 1.2 V each about a 0.6 V common mode, 2.4 V peak-to-peak differential |
+| vinp, vinn | analog in | 0 to 1.2 V each about a 0.6 V common mode, 2.4 V peak-to-peak differential; held for 1 ns after the rising clk edge |
 | vref | reference | 1.2 V at every corner |
 | vdd, vss | supply | 1.08 to 1.32 V, shared by analog and logic |
 | clk | in | 10 MHz; the rising edge is the sampling instant |
 | pd | in | high stops the converter and its bias |
-| dout[7:0] | out | offset binary, 0 is the most negative input |
-| eoc | out | rises when dout holds a new code, falls at the next sampling instant |
+| dout[7:0] | out | offset binary, 0 is the most negative input; valid while eoc is high, 0 in power-down; 20 fF load a pin |
+| eoc | out | rises when dout holds a new code, at least 0.75 ns after its last change, and falls at the next sampling instant |
 
-One LSB is 9.375 mV. A conversion starts on the rising clk edge and ends after eight
-comparisons, each of which pulls one bottom plate on the higher side from vref to ground.
-The release of pd is synchronised to a falling clk edge, where tracking starts, and the
-first sample is taken on the first rising edge one clk period later, so no sample is
-ever taken on a settling bias.
+One LSB is 9.375 mV. A conversion starts on the rising clk edge, which opens the sampling
+switches through two gates, and ends after eight comparisons, each of which pulls one
+bottom plate on the higher side from vref to ground. The release of pd is synchronised to
+a falling clk edge, where tracking starts, and the first sample is taken on the first
+rising edge one clk period later, so no sample is ever taken on a settling bias. Rising
+edges that arrive during a conversion are ignored. After a power-up with pd low the first
+sample can be wrong (see Open items), so pd should be held high while the supplies ramp.
 
 ## Results
 
 All figures are from the schematic (no block is drawn yet) and come from one run of
-`make test` on a clean clone, whose `signoff run signoff/tolsar.toml` simulated every
-bench at tt, ss and ff. Noise is an estimate from .noise on the first stage at its
-integration bias over its equivalent noise bandwidth, since ngspice has no periodic
-noise analysis and its devices are silent in a transient.
+`make test` on the working tree of this revision, whose `signoff run signoff/tolsar.toml`
+simulated every bench at tt, ss and ff. In that run the converter decks still started
+from an operating point at full supply; they now start from a 10 ns supply ramp, with which
+convert ran at the ss crossings (doc/crossings.rst) and sine ran at tt. Noise is an
+estimate from .noise on the first stage at its integration bias over its equivalent noise
+bandwidth, since ngspice has no periodic noise analysis and its devices are silent in a
+transient.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| noise_cm600 | 1.5 mV | 0.370 | 0.265 | 0.547 | noise | met |
-| noise_cm100 | 1.5 mV | 0.423 | 0.314 | 0.616 | noise | met |
-| offset_shift, worst of 16 samples | 4.7 mV | 0.842 | 0.879 | 0.903 | offset | met |
-| bias_settle | 300 ns | 47.2 | 58.5 | 39.9 | startup | met |
-| wake_bias_settle (project row) | 150 ns | 47.2 | 58.5 | 39.9 | startup | met |
+| dc_error | 1 LSB | 0 | 0 | 0 | convert | met |
+| wake_error | 1 LSB | 0 | 0 | 0 | convert | met |
+| wake_time | 500 ns | 292 | 309 | 284 | convert | met |
+| pd_current | 10 uA | | | 3.30 | convert | met |
+| power | 300 uW | 132 | | | convert | met |
+| sine_sndr | 45 dB | | | | sine | not measured, pending |
+| noise_cm600 | 1.5 mV | 0.367 | 0.259 | 0.539 | noise | met |
+| noise_cm100 | 1.5 mV | 0.420 | 0.312 | 0.607 | noise | met |
+| offset_shift, worst of 16 samples | 4.7 mV | 0.745 | 0.720 | 0.818 | offset | met |
+| bias_settle | 300 ns | 43.8 | 54.0 | 37.2 | startup | met |
 | bias_start | at least 1 uA | 2.95 | 2.30 | 4.08 | startup | met |
-| msb_decision (project row) | 20 ns | 2.63 | 4.37 | 1.61 | decision | met |
-| sampler_ron (project row) | 300 ohm | 137 | 212 | 127 | sampler | met |
-| stress (project row), sampler bench | 1.32 V | 1.27 | 1.21 | 1.37 | sampler | the convert figure is not measured |
-| dc_error, wake_error, wake_time, pd_current, power | see limits | | | | convert | not measured |
-| sine_sndr | 45 dB | | | | sine | not measured |
+| wake_bias_settle (project) | 150 ns | 43.8 | 54.0 | 37.2 | startup | met |
+| held_error (project) | 0.3 LSB | 0.196 | 0.191 | 0.208 | convert | met |
+| array_residue (project) | 0.1 LSB | 0.106 | 0.091 | 0.109 | convert | missed at tt and ff, pending |
+| array_settle (project) | 2 ns | 1.21 | 1.57 | 1.13 | array | met (separate run, below) |
+| bit_cycle (project) | 8 ns | 5.44 | 7.72 | 4.40 | convert | met |
+| conversion_time (project) | 75 ns | 41.0 | 58.4 | 32.5 | convert | met |
+| stress (project) | 1.32 V | 1.272 | 1.216 | 1.372 | convert | missed at ff, pending |
+| stress_bulk (project) | 1.6 V | 1.272 | 1.216 | 1.372 | convert | met |
+| double_event_plates (project) | 0.25 of vdd | 0.009 | 0.007 | 0.012 | double_event | met |
+| double_event_code (project) | 0 LSB | 0 | 0 | 0 | double_event | met |
+| msb_decision (project) | 20 ns | 3.01 | 4.88 | 1.96 | decision | met |
+| small_decision (project) | 20 ns | 3.66 | 6.44 | 2.45 | decision | met |
+| lsb_decision (project) | 4 ns | 2.00 | 2.72 | 1.48 | decision | met |
+| loser_share (project) | 0.25 of vdd | 0.012 | 0.017 | 0.024 | decision | met |
+| core_pd_current (project) | 1 uA | | | 0.150 | startup | met |
+| sampler_ron (project) | 300 ohm | 99 | 124 | 107 | sampler | met |
+| sampler_hold (project) | 0.1 LSB | 0.000 | 0.000 | 0.012 | sampler | met |
+| sampler_powerup (project) | 0.1 LSB | 0.000 | 0.001 | 0.000 | sampler | met |
+| sampler_powerup_first (project) | 0.1 LSB | 45.7 | 84.7 | 4.2 | sampler | out of reach, pending |
+| sampler_stress_bulk (project) | 1.6 V | 1.273 | 1.214 | 1.372 | sampler | met |
+| model_sndr, model_agreement, logic_bench, logic_reset, flow rows | see limits | | | | | not built, pending |
 
-The whole converter converts in ngspice, but ngspice stops with 'timestep too small'
-within the first one to seven conversions at every corner, so no row of the convert or
-sine deck is measured yet. In the longest convert run (tt, stopped at 1.47 us) the first
-seven conversions after the wake, at the centres of codes 2, 253, 19, 236, 36, 219 and 53,
-came out exact, and the first code was out 182 ns after pd fell (282 ns with the one clk
-period that the bench adds for the opposite phase). That run was `signoff sim signoff/tolsar.toml convert --corner tt` with the tolerances
-that the convert deck now sets. Design failures, Whole converter, has
-what was tried. Every open row stands in signoff/pending with its reason, together with
-the model, the logic and flow benches and the core's layout, which come later.
+The array bench of that run failed its operating point on the samplers' isolated p-wells;
+array_settle above comes from `signoff sim signoff/tolsar.toml array` at each corner after
+the bench took a supply ramp. The sine deck, run as `signoff sim signoff/tolsar.toml sine
+--corner tt`, stopped in ngspice with 'timestep too small' at the sampling edge at 3.15 us,
+after 29 of its 32 conversions, so sine_sndr is not measured (Design failures, Whole
+converter). Every open row stands in signoff/pending with its reason, together with the
+model, the logic and flow benches and the core's layout, which come later.
 
-Block figures beyond the rows, from the same run: the latest comparator decision (2 mV
-at 0.05 V common mode) takes 1.71, 2.45 and 1.16 ns at tt, ss and ff, and the boost
-capacitor droops by 0.003, 0.024 and 0.004 mV over 2 us of power-down.
+Other figures of the same run: the eoc setup after the last dout change is 1.13, 1.56 and
+0.96 ns at tt, ss and ff (convert), and 1.09, 1.72 and 0.75 ns in the gate-level logic
+testbench at the typical, slow and fast Liberty corners; the switch turns off 238, 384
+and 170 ps after track falls (sampler). The SAR control is 50 cells and 700 MOS.
 
 ## Set-up
 
@@ -87,31 +112,41 @@ Every test, then `signoff run` on each configuration in signoff/ (the command CI
 
     make test
 
+Outside CI, each block's shortest bench and the whole converter at the crossings of the
+specification's ranges, written to doc/crossings.rst:
+
+    make crossings
+
 ## Tools
 
 The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus
-Verilog, tclsh with tcllib, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
-`signoff`, the sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a
-sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
-which CI prints.
+Verilog, OpenSTA (`sta`, for the logic testbench's delays), tclsh with tcllib, the IHP
+SG13G2 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. Only
+the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, which CI prints.
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, from `signoff sim` runs of the
-same decks.
+Single-thread CPU time of one run at the typical corner, from `signoff sim` runs of this
+revision.
 
 | Bench | CPU time |
 |---|---|
-| sampler | 5 s |
-| noise | 7 s |
-| startup | 16 s |
+| sampler | 27 s |
+| noise | 6 s |
+| startup | 18 s |
 | offset | 17 s a sample, 16 samples a corner |
-| decision | 30 s |
-| convert | stops after 1.5 to 4 minutes; about 45 s a conversion before that |
-| sine | stops after about 2 minutes |
+| decision | 55 s |
+| array | 31 s |
+| double_event | 100 s |
+| convert | about 29 minutes (28 to 32 at tt, ss and ff) |
+| sine | stopped after 52 minutes at 3.15 of 3.44 us |
 
-The 55 logic cells hold 1114 of the converter's 1240 MOS, so they set the cost of every
-whole-converter step.
+A conversion costs about 95 CPU seconds: about 2400 time points of about 3.9 Newton
+iterations each, at 9.6 ms an iteration for the converter's 830 MOS, 700 of them in the
+logic. convert and sine therefore miss the budgets of 20 and 40 CPU minutes; this stands
+in signoff/pending. The whole of `make test` is about 175 CPU minutes, and CI takes about
+60 minutes on 8 cores, with sine on its critical path.
 
 ## Layout of the repository
 
@@ -119,8 +154,8 @@ whole-converter step.
 |---|---|
 | ip/ | one SPICE subcircuit a block and the top level tolsar.spice |
 | rtl/ | the SAR control in SystemVerilog |
-| scripts/ | synthesis (Yosys Tcl) and the netlist writer (Tcl) |
-| benches/ | ngspice decks and their Tcl measurement code |
-| tests/ | Tcl tests of the measurement code, the logic testbench, planted faults |
-| signoff/ | the configuration, the locked limits and corners, and the pending list |
-| doc/ | design review, design failures |
+| scripts/ | synthesis (Yosys Tcl), the netlist writer, the SDF writer and the crossings table (Tcl) |
+| benches/ | ngspice decks, their shared includes and their Tcl measurement code |
+| tests/ | Tcl tests of the measurement code, known-answer decks, the logic testbench, planted faults |
+| signoff/ | the configuration, the locked limits and corners, the crossing corners and the pending list |
+| doc/ | design review, design failures, departures from the plan, crossings |
