@@ -188,11 +188,13 @@ Whole converter
 - **CPU time.** The 55 logic cells are 1114 of the converter's 1240 MOS, and every PSP
   evaluation costs about 10 us, so a step limit of 0.2 ns made one conversion cost
   minutes. The decks take a 5 ns step limit, and the idle phases cost little.
-- **Sine deck stopped near its end.** With the 10 ns supply ramp the sine deck at tt ran
-  for 52 CPU minutes and stopped with 'timestep too small, trouble with node vref' exactly
-  at the sampling edge at 3.15 us, after 29 of its 32 conversions. The same deck had first
-  failed its operating point at full supply, with NaN in a sampler's isolated-well diode.
-  The well's ring sits on vdd, which can be 0.1 V below the highest input at the low
-  supply, so the well diode of the floating domain can be forward biased, outside the
-  range the kit's model covers. Tying the ring to a node that always sits above the
-  floating domain is the next attempt. sine_sndr stays in signoff/pending.
+- **Sine deck stopped near its end.** With the supplies ramped but the inputs still full
+  sine sources from the start, the sine deck at tt ran for 52 CPU minutes and stopped with
+  'timestep too small, trouble with node vref' exactly at the sampling edge at 3.15 us,
+  after 29 of its 32 conversions. With the inputs ramped up with the supplies as well, the
+  same deck ran to its end in about 57 CPU minutes (48.46 dB). The deck had first failed its
+  operating point with NaN in a sampler's isolated-well diode. The well's ring sits on vdd,
+  which can be 0.1 V below the highest input at the low supply, so the well diode of the
+  floating domain can be forward biased, outside the range that the kit's model covers.
+  Tying the ring to a node that always sits above the floating domain is still to be tried
+  on the whole converter.

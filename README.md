@@ -46,10 +46,10 @@ sample can be wrong (see Open items), so pd should be held high while the suppli
 ## Results
 
 All figures are from the schematic (no block is drawn yet) and come from one run of
-`make test` on the working tree of this revision, whose `signoff run signoff/tolsar.toml`
-simulated every bench at tt, ss and ff. In that run the converter decks still started
-from an operating point at full supply; they now start from a 10 ns supply ramp, with which
-convert ran at the ss crossings (doc/crossings.rst) and sine ran at tt. Noise is an
+`.ci/run` (`make test`) on a clean clone of this revision's circuits and benches, whose
+`signoff run signoff/tolsar.toml` simulated every bench at tt, ss and ff. It ended in
+SIGNOFF FAIL only because signoff/pending still listed sine_sndr, which that run met, and
+the stretch row model_sfdr, which gates nothing; both rows are removed. Noise is an
 estimate from .noise on the first stage at its integration bias over its equivalent noise
 bandwidth, since ngspice has no periodic noise analysis and its devices are silent in a
 transient.
@@ -61,7 +61,7 @@ transient.
 | wake_time | 500 ns | 292 | 309 | 284 | convert | met |
 | pd_current | 10 uA | | | 3.30 | convert | met |
 | power | 300 uW | 132 | | | convert | met |
-| sine_sndr | 45 dB | | | | sine | not measured, pending |
+| sine_sndr | 45 dB | 48.46 | | | sine | met |
 | noise_cm600 | 1.5 mV | 0.367 | 0.259 | 0.539 | noise | met |
 | noise_cm100 | 1.5 mV | 0.420 | 0.312 | 0.607 | noise | met |
 | offset_shift, worst of 16 samples | 4.7 mV | 0.745 | 0.720 | 0.818 | offset | met |
@@ -70,11 +70,11 @@ transient.
 | wake_bias_settle (project) | 150 ns | 43.8 | 54.0 | 37.2 | startup | met |
 | held_error (project) | 0.3 LSB | 0.196 | 0.191 | 0.208 | convert | met |
 | array_residue (project) | 0.1 LSB | 0.106 | 0.091 | 0.109 | convert | missed at tt and ff, pending |
-| array_settle (project) | 2 ns | 1.21 | 1.57 | 1.13 | array | met (separate run, below) |
+| array_settle (project) | 2 ns | 1.21 | 1.57 | 1.13 | array | met |
 | bit_cycle (project) | 8 ns | 5.44 | 7.72 | 4.40 | convert | met |
 | conversion_time (project) | 75 ns | 41.0 | 58.4 | 32.5 | convert | met |
-| stress (project) | 1.32 V | 1.272 | 1.216 | 1.372 | convert | missed at ff, pending |
-| stress_bulk (project) | 1.6 V | 1.272 | 1.216 | 1.372 | convert | met |
+| stress (project) | 1.32 V | 1.272 | 1.215 | 1.372 | convert | missed at ff, pending |
+| stress_bulk (project) | 1.6 V | 1.272 | 1.215 | 1.372 | convert | met |
 | double_event_plates (project) | 0.25 of vdd | 0.009 | 0.007 | 0.012 | double_event | met |
 | double_event_code (project) | 0 LSB | 0 | 0 | 0 | double_event | met |
 | msb_decision (project) | 20 ns | 3.01 | 4.88 | 1.96 | decision | met |
@@ -89,13 +89,10 @@ transient.
 | sampler_stress_bulk (project) | 1.6 V | 1.273 | 1.214 | 1.372 | sampler | met |
 | model_sndr, model_agreement, logic_bench, logic_reset, flow rows | see limits | | | | | not built, pending |
 
-The array bench of that run failed its operating point on the samplers' isolated p-wells;
-array_settle above comes from `signoff sim signoff/tolsar.toml array` at each corner after
-the bench took a supply ramp. The sine deck, run as `signoff sim signoff/tolsar.toml sine
---corner tt`, stopped in ngspice with 'timestep too small' at the sampling edge at 3.15 us,
-after 29 of its 32 conversions, so sine_sndr is not measured (Design failures, Whole
-converter). Every open row stands in signoff/pending with its reason, together with the
-model, the logic and flow benches and the core's layout, which come later.
+The sine record's 32 codes at tt are 241 16 232 34 207 65 170 106 127 151 83 191 46 223
+22 239 14 239 23 222 48 190 85 149 128 104 172 63 209 32 233 16. Every open row stands in
+signoff/pending with its reason, together with the model, the logic and flow benches and
+the core's layout, which come later.
 
 Other figures of the same run: the eoc setup after the last dout change is 1.13, 1.56 and
 0.96 ns at tt, ss and ff (convert), and 1.09, 1.72 and 0.75 ns in the gate-level logic
@@ -140,7 +137,7 @@ revision.
 | array | 31 s |
 | double_event | 100 s |
 | convert | about 29 minutes (28 to 32 at tt, ss and ff) |
-| sine | stopped after 52 minutes at 3.15 of 3.44 us |
+| sine | about 57 minutes |
 
 A conversion costs about 95 CPU seconds: about 2400 time points of about 3.9 Newton
 iterations each, at 9.6 ms an iteration for the converter's 830 MOS, 700 of them in the
