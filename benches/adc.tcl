@@ -105,16 +105,6 @@ proc adc::value_at {times values when} {
     return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
 }
 
-# First crossing after a time, or {} where there is none.
-proc adc::next_crossing {times values level direction after} {
-    foreach time [crossings $times $values $level $direction] {
-        if {$time > $after} {
-            return $time
-        }
-    }
-    return {}
-}
-
 # CODES
 
 # Ideal code of a differential input: floor((v + 1.2 V) / LSB), clipped to 0..255.
@@ -202,6 +192,18 @@ proc adc::first_between {sorted from to} {
     return {}
 }
 
+# The eight times of a sorted list that lie inside a conversion; what names them in
+# the error when there are not eight.
+proc adc::eight_inside {sorted conversion what} {
+    set edge [dict get $conversion edge]
+    set end [dict get $conversion end]
+    set inside [lmap time $sorted {expr {$time > $edge && $time < $end ? $time : [continue]}}]
+    if {[llength $inside] != 8} {
+        error "[llength $inside] $what in the conversion at $edge, not 8"
+    }
+    return $inside
+}
+
 # Held differential sample at the first decision of each conversion, less the
 # differential input at the sampling edge, in LSB. Positive is outward, away from
 # mid-scale.
@@ -237,12 +239,8 @@ proc adc::residues {table conversions threshold} {
     set decisions [decision_times $table $threshold]
     set result {}
     foreach conversion $conversions {
-        set edge [dict get $conversion edge]
         set end [dict get $conversion end]
-        set inside [lmap start $starts {expr {$start > $edge && $start < $end ? $start : [continue]}}]
-        if {[llength $inside] != 8} {
-            error "[llength $inside] comparator starts in the conversion at $edge, not 8"
-        }
+        set inside [eight_inside $starts $conversion "comparator starts"]
         foreach start [lrange $inside 1 end] {
             set decision [first_between $decisions $start $end]
             if {$decision eq {}} {
@@ -262,12 +260,7 @@ proc adc::bit_cycles {table conversions threshold} {
     set decisions [decision_times $table $threshold]
     set result {}
     foreach conversion $conversions {
-        set edge [dict get $conversion edge]
-        set end [dict get $conversion end]
-        set inside [lmap time $decisions {expr {$time > $edge && $time < $end ? $time : [continue]}}]
-        if {[llength $inside] != 8} {
-            error "[llength $inside] decisions in the conversion at $edge, not 8"
-        }
+        set inside [eight_inside $decisions $conversion decisions]
         foreach previous [lrange $inside 0 end-1] next [lrange $inside 1 end] {
             lappend result [expr {$next - $previous}]
         }
