@@ -9,9 +9,9 @@ JOBS ?= $(shell nproc)
 CROSSING_CORNERS := ss,ff_hot_low,ss_cold_high,ss_passives_best,ff_passives_worst
 CROSSING_BENCHES := sampler array decision startup convert
 
-.PHONY: all logic test test-tcl test-logic signoff convert crossings clean
+.PHONY: all logic layout layout-picture test test-tcl test-logic signoff convert crossings clean
 
-all: logic
+all: logic layout
 
 logic: build/tolsar_logic.spice
 
@@ -22,6 +22,25 @@ build/tolsar_logic.v: rtl/tolsar_logic.sv scripts/synth.tcl
 build/tolsar_logic.spice: build/tolsar_logic.v scripts/netlist.tcl
 	tclsh scripts/netlist.tcl build/tolsar_logic.v $@
 
+# The core is drawn by Magic in an empty folder, since the script refuses cells
+# left over from an earlier run, and Magic itself ends with status 0 on a script error.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/tolsar_core.gds
+
+build/layout/tolsar_core.gds: scripts/layout.tcl scripts/gds.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/layout.tcl < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || ! test -s $@; then \
+		grep -B2 -A2 "^Error" build/layout/magic.log; echo "layout script failed: build/layout/magic.log"; rm -f $@; exit 1; fi
+
+# Outside CI: the committed picture of the core's layout.
+layout-picture: layout
+	@command -v magick >/dev/null || apt-get install -y -qq imagemagick
+	tclsh scripts/layout_svg.tcl build/layout/tolsar_core.gds tolsar_core build/layout/tolsar_core.svg
+	magick build/layout/tolsar_core.svg -resize 480x -colors 32 -strip PNG8:doc/tolsar_core_layout.png
+
 test: test-tcl test-logic signoff
 
 test-tcl:
@@ -30,7 +49,7 @@ test-tcl:
 test-logic: logic
 	tclsh tests/logic/run.tcl
 
-signoff: logic
+signoff: logic layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuit was built, with its cause and the fix
-that the design now carries. All were seen in schematic simulations.
+that the design now carries. The entries under Core layout were seen on the core's
+extracted layout, all others in schematic simulations.
 
 Sampler
 -------
@@ -150,6 +151,17 @@ Whole converter
   3.9 Newton iterations, at 9.6 ms an iteration for about 830 MOS, so about 95 CPU seconds.
   trtol 10 saved 5%, and bypass and maxord 3 changed nothing, so none was taken. See the
   README's CPU table.
+- **Charge tolerance.** The time step is set by truncation error (29,400 of 32,600
+  accepted points fall in the first 42 ns of a conversion, at 13 to 20 ps), and the
+  rejected points are truncation rejections. At reltol 1e-4 the charge floor is ten
+  times tighter than at the default reltol, and the points per conversion fall about as
+  chgtol to the power -0.5. At tt, chgtol 1e-13 cut them by three but stopped with
+  "timestep too small" at 988.6 ns, in a comparator regeneration with both top plates
+  near ground, and again at 2070 ns with vntol 1e-4 and abstol 1e-10 added. chgtol 3e-14
+  ran to its end with 36% fewer points, about 20 CPU minutes, with every code exact. It
+  was not taken, since its margin to the stop is about three and it was run at tt only.
+  vntol 1e-4 with abstol 1e-10 saved about 6% of the iterations, and the maximum step,
+  print step and output settings about 1%.
 - **Residue at the fast corner.** The array's own MSB settles within 0.016 LSB 1.5 ns after
   its drive at ff (array bench), but the convert deck's residue, from each comparator start
   to its decision, reads up to 0.109 LSB at ff. The change is largest after the MSB for
@@ -193,8 +205,73 @@ Whole converter
   'timestep too small, trouble with node vref' exactly at the sampling edge at 3.15 us,
   after 29 of its 32 conversions. With the inputs ramped up with the supplies as well, the
   same deck ran to its end in about 57 CPU minutes (48.46 dB). The deck had first failed its
-  operating point with NaN in a sampler's isolated-well diode. The well's ring sits on vdd,
-  which can be 0.1 V below the highest input at the low supply, so the well diode of the
-  floating domain can be forward biased, outside the range that the kit's model covers.
-  Tying the ring to a node that always sits above the floating domain is still to be tried
-  on the whole converter.
+  operating point with NaN in a sampler's isolated-well diode.
+- **Convert stopped in the supply ramp at ss.** With the core extracted, convert at ss
+  stopped at 3.27 ns with 'timestep too small' naming the isolated well's diode. At that
+  point vdd is 0.35 V and the well diode is reverse biased by 0.29 V; in normal running the
+  well sits at most 0.12 V above its ring, inside the model's range. The stop is numerical:
+  a 2.8 ns trial step as the cold slow devices cross threshold diverges, and the shorter
+  retries start from the diverged voltages. In perturbed ramps (a degree, 5 mV, the first
+  step) it stopped in 6 of 12 cases, and as often with the ring on the boost capacitor's
+  top or bottom plate, without the isolation device, or with the schematic core, while
+  itl4 100 changed nothing. The vdd ramp now has a breakpoint every nanosecond, with which
+  none of the 12 stopped, and at ff the figures agree with the plain ramp to four digits.
+  The ring stays on vdd: on the top plate its substrate capacitance would take boost
+  charge (on-resistance 124 to 129 ohm at ss) and vin plus vdd would stand across it.
+
+Core layout
+-----------
+
+The core is drawn by scripts/layout.tcl from the kit's Magic generators. Figures below
+come from `signoff sim` runs of the decision, offset and startup benches on the extracted
+core, as named.
+
+- **Generator's gate metal too close.** For the 40 um long, 0.15 um wide pull-up the
+  generator's gate bar and its poly-contact metal reach within 0.145 um of the contact
+  metal, which KLayout's M1.b rejects. Single fingers now get no gate bar, the pull-up
+  takes 90% poly-contact coverage, and the script's own gate extension keeps 0.18 um from
+  every contact column.
+- **Resistor not extracted.** Magic writes the rppd without its EXTBlock layer, so LVS
+  found no resistor. The script adds the EXTBlock rectangle to the written GDS
+  (scripts/gds.tcl).
+- **Placement ignored.** A Tcl procedure named snap replaced Magic's own snap command,
+  which the generators call, and devices landed away from the box. The procedure is now
+  named on_grid, and the script refuses to run over cells left by an earlier run.
+- **Slow and offset comparator from a plain channel router.** The first drawing routed
+  every net on a track running from spines west of the rows. The extracted latch nodes
+  carried 45 fF instead of the 1 fF estimate, with 26 fF from latchp to latchn, the MSB
+  decision at ss took 10.3 ns instead of 4.9, and every decision went to outn (decision,
+  ss). Rows are now mirror images about a centre line with the spines on it, and tracks
+  are packed so that the two nets of a pair share a track or sit two tracks apart.
+- **Systematic offset from unequal coupling.** With mirrored rows the totals matched
+  within 1 fF, but the offset at 0.6 V common mode still read 3 to 7 mV (offset, tt, no
+  mismatch). The causes were the interdigitated pairs, whose two nets reach different
+  columns, clk running on one side only, and a crossing pair whose lower track had clk as
+  its other neighbour. The input pair and the latch's input pair are now cross quads over
+  two rows, nets used by both halves have a spine on each side, pair nets take the spine
+  on their pins' side with a connector between the two, and a crossing pair keeps the
+  tracks beyond it empty. The offset is now 0.16 mV at 0.6 V and 0.63 mV at 0.1 V.
+- **Comparator slowed by wiring and a weaker reference.** Each inner node carries 12 to
+  24 fF of drawn wiring against the 1 fF estimate, and the lsb decision at ss rose from
+  2.7 to 4.8 ns, failing its 4 ns row, with the first stage the slowest part (clk to the
+  first-stage outputs took 1.7 ns against 0.9). Part of it was the bias: the reference
+  ran 36% lower on the extracted core (1.89 against 2.95 uA at tt, startup). The
+  schematic's 32 um wide device and its 4 um diode differ in threshold by their widths,
+  which had added to the voltage across the resistor, while the layout draws the wide
+  device as eight fingers of the diode's width. The schematic now gives every device
+  drawn in fingers its ng, so both agree, and the resistor is 60 um instead of 85 for
+  about 2.8 uA at tt. Against the wiring, the tail is 24 times the reference with a switch
+  three times as wide as in the first cut, the clock inverter's NMOS is 1.5 um for the
+  reset node's 25 fF, the integration capacitors are 2 by 2 um since the wiring adds about
+  14 fF to each first-stage node, the latch's NMOS pair is 4 um and its PMOS pair 1 um,
+  and the output stage's PMOS devices are 3 um. The lsb decision at ss is now 2.1 ns
+  (decision, extracted core). A 32 times tail gave nothing more, since the latch and the
+  output stage then set the time.
+- **Start-up slowed by the pull-up's own channel.** The reference took 166 ns to settle
+  after pd fell at ss, against the 150 ns wake row (startup). When pd falls, the 40 um
+  long pull-up inverts, and its channel charge pulled the kick node 0.39 V below ground,
+  from where 0.2 uA had to lift 25 fF of node. Moving the pull-up's row next to the
+  start-up devices took the node to 10 fF, and keeping the tracks beside it empty cut its
+  coupling to pd from 16 to 2 fF, which gained little. The pull-up is now 20 um long,
+  for about 0.4 uA and half the channel charge, and the reference settles in 65 to 76 ns
+  (startup, extracted core).

@@ -19,7 +19,9 @@ XMP4 release charge vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * Every NMOS of the floating domain sits in one isolated p-well tied to the boost
 * capacitor's bottom plate, so none of them sees more than the capacitor's voltage
 * to its bulk. The isolation ring and buried layer go to vdd. At 1.08 V the well can sit
-* up to 0.12 V above them, far below a junction's turn-on.
+* up to 0.12 V above them, far below a junction's turn-on. On the boost capacitor's top
+* plate instead, their capacitance to the substrate would take boost charge (5 ohm more
+* at ss) and vin plus vdd would sit across that junction.
 xisolation boost_bottom vdd vss isolbox w=12u l=8u $ holds XMS, XMIN, XMNA, XMNB, XMNG and XMF
 
 * SWITCH

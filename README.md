@@ -7,6 +7,8 @@ monotonically against a 1.2 V reference, decides with a PMOS-input double-tail c
 whose first stage runs from that reference and whose tail is set by an rppd constant-gm
 bias, and is sequenced by asynchronous SAR control on sg13g2_stdcell. A power-down pin
 stops every static current, and the first conversion started after its release is valid.
+The comparator with its bias (tolsar_core) is drawn, and every simulation of it, alone or
+in the converter, runs on its extracted layout.
 
 ```
             vref ──────────┬──────────────────────────────────┐
@@ -114,11 +116,50 @@ specification's ranges, written to doc/crossings.rst:
 
     make crossings
 
+The core's layout, written by Magic to build/layout/tolsar_core.gds (`make test` makes it
+too), and, outside CI, its picture doc/tolsar_core_layout.png:
+
+    make layout
+    make layout-picture
+
+## Core layout
+
+![tolsar_core layout](doc/tolsar_core_layout.png)
+
+scripts/layout.tcl draws tolsar_core from the kit's Magic device generators in rows, one
+well a row, each inside its own guard ring. The rows that hold both sides of the
+comparator are mirror images about a centre line, with every device east of it flipped.
+The input pair (1.5 um by 0.35 um a unit) is a cross quad over two rows that share one
+n-well tied to the common source, with a dummy at each end of each row. The latch's input
+pair is a cross quad too, and the latch's cross-coupled pair is interdigitated between
+dummies. The two 2 by 2 um integration capacitors lie side by side over the centre line,
+and the 60 um rppd stands beside the rows. Pins rise on Metal2 into a channel of Metal3
+tracks above each row, and nets leave their channel on Metal4 spines near the centre
+line, where every port is labelled. Metal5 and TopMetal1 serve only the capacitors.
+
+The drawing is 6,420 um2. signoff/tolsar_core.toml checks it: zero errors in the kit's
+KLayout DRC deck, an LVS match against ip/tolsar_core.spice (49 devices, 9 ports), a
+capacitance-only extraction, and the mid-scale MSB decision of the core alone at the slow
+corner. Its planted fault moves the first input row's n-well to vref, which LVS must
+catch. Magic leaves the rppd's EXTBlock layer out of the GDS, so the script adds that
+rectangle to the written file (scripts/gds.tcl).
+
+The drawn wiring adds 12 to 24 fF to each inner node of the comparator, against the 1 fF
+that the schematic once estimated. The tail is therefore 24 times the bias reference, the
+latch pair and the output stage's PMOS devices twice as wide as in the first cut, and the
+integration capacitors 2 by 2 um. The bias lost its decoupling device, whose part the
+larger tail gate now takes, and its pull-up is 20 um long instead of 40. Every device
+drawn in fingers carries its ng in the schematic, since the layout's matched fingers set
+a reference about a third lower than one wide device did (doc/failures.rst, Core
+layout).
+
 ## Tools
 
 The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus
-Verilog, OpenSTA (`sta`, for the logic testbench's delays), tclsh with tcllib, the IHP
-SG13G2 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. Only
+Verilog, OpenSTA (`sta`, for the logic testbench's delays), tclsh with tcllib, Magic with
+the kit's technology (layout and extraction), netgen and KLayout (LVS and the kit's DRC
+deck, run by signoff), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
+`signoff`, the sign-off command. The layout picture, outside CI, needs ImageMagick. Only
 the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which CI prints.
 
@@ -151,8 +192,8 @@ in signoff/pending. The whole of `make test` is about 175 CPU minutes, and CI ta
 |---|---|
 | ip/ | one SPICE subcircuit a block and the top level tolsar.spice |
 | rtl/ | the SAR control in SystemVerilog |
-| scripts/ | synthesis (Yosys Tcl), the netlist writer, the SDF writer and the crossings table (Tcl) |
+| scripts/ | synthesis (Yosys Tcl), the netlist writer, the SDF writer, the crossings table, the core's layout (Magic Tcl), a GDS reader and the layout picture (Tcl) |
 | benches/ | ngspice decks, their shared includes and their Tcl measurement code |
 | tests/ | Tcl tests of the measurement code, known-answer decks, the logic testbench, planted faults |
-| signoff/ | the configuration, the locked limits and corners, the crossing corners and the pending list |
-| doc/ | design review, design failures, departures from the plan, crossings |
+| signoff/ | the converter's and the drawn core's configurations, the locked limits and corners, the crossing corners and the pending list |
+| doc/ | design review, design failures, departures from the plan, crossings, the layout picture |
