@@ -47,59 +47,54 @@ sample can be wrong (see Open items), so pd should be held high while the suppli
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from one run of
-`.ci/run` (`make test`) on a clean clone of this revision's circuits and benches, whose
-`signoff run signoff/tolsar.toml` simulated every bench at tt, ss and ff. It ended in
-SIGNOFF FAIL only because signoff/pending still listed sine_sndr, which that run met, and
-the stretch row model_sfdr, which gates nothing; both rows are removed. Noise is an
-estimate from .noise on the first stage at its integration bias over its equivalent noise
-bandwidth, since ngspice has no periodic noise analysis and its devices are silent in a
-transient.
+Every figure below comes from simulations with the core (comparator and bias) as its
+extracted layout and the sampler, array and logic as schematics. The core's rows come
+from `signoff sim` runs of this revision's noise, offset (16 fixed-seed mismatch samples
+a corner), startup and decision benches; the converter's rows from `signoff sim` runs of
+convert at tt, ss and ff. sine_sndr comes from the clean-clone run of `.ci/run` named
+below. Noise is an estimate from .noise on the first stage at its integration bias over
+its equivalent noise bandwidth, since ngspice has no periodic noise analysis and its
+devices are silent in a transient.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | dc_error | 1 LSB | 0 | 0 | 0 | convert | met |
 | wake_error | 1 LSB | 0 | 0 | 0 | convert | met |
-| wake_time | 500 ns | 292 | 309 | 284 | convert | met |
-| pd_current | 10 uA | | | 3.30 | convert | met |
-| power | 300 uW | 132 | | | convert | met |
-| sine_sndr | 45 dB | 48.46 | | | sine | met |
-| noise_cm600 | 1.5 mV | 0.367 | 0.259 | 0.539 | noise | met |
-| noise_cm100 | 1.5 mV | 0.420 | 0.312 | 0.607 | noise | met |
-| offset_shift, worst of 16 samples | 4.7 mV | 0.745 | 0.720 | 0.818 | offset | met |
-| bias_settle | 300 ns | 43.8 | 54.0 | 37.2 | startup | met |
-| bias_start | at least 1 uA | 2.95 | 2.30 | 4.08 | startup | met |
-| wake_bias_settle (project) | 150 ns | 43.8 | 54.0 | 37.2 | startup | met |
-| held_error (project) | 0.3 LSB | 0.196 | 0.191 | 0.208 | convert | met |
-| array_residue (project) | 0.1 LSB | 0.106 | 0.091 | 0.109 | convert | missed at tt and ff, pending |
-| array_settle (project) | 2 ns | 1.21 | 1.57 | 1.13 | array | met |
-| bit_cycle (project) | 8 ns | 5.44 | 7.72 | 4.40 | convert | met |
-| conversion_time (project) | 75 ns | 41.0 | 58.4 | 32.5 | convert | met |
+| wake_time | 500 ns | 293 | 312 | 285 | convert | met |
+| pd_current | 10 uA | | | 3.42 | convert | met |
+| power | 300 uW | 159 | | | convert | met |
+| sine_sndr | 45 dB | 49.13 | | | sine | met |
+| noise_cm600 | 1.5 mV | 0.349 | 0.258 | 0.486 | noise | met |
+| noise_cm100 | 1.5 mV | 0.427 | 0.332 | 0.576 | noise | met |
+| offset_shift, worst of 16 samples | 4.7 mV | 2.84 | 2.38 | 4.02 | offset | met |
+| bias_settle | 300 ns | 75.3 | 76.2 | 67.2 | startup | met |
+| bias_start | at least 1 uA | 2.76 | 1.87 | 4.35 | startup | met |
+| wake_bias_settle (project) | 150 ns | 75.3 | 76.2 | 67.2 | startup | met |
+| held_error (project) | 0.3 LSB | 0.299 | 0.274 | 0.327 | convert | missed at ff, pending |
+| array_residue (project) | 0.1 LSB | 0.175 | 0.154 | 0.185 | convert | missed, pending |
+| array_settle (project) | 2 ns | 1.21 | 1.57 | 1.14 | array | met |
+| bit_cycle (project) | 8 ns | 5.55 | 8.15 | 4.67 | convert | missed at ss, pending |
+| conversion_time (project) | 75 ns | 42.2 | 62.2 | 33.8 | convert | met |
 | stress (project) | 1.32 V | 1.272 | 1.215 | 1.372 | convert | missed at ff, pending |
 | stress_bulk (project) | 1.6 V | 1.272 | 1.215 | 1.372 | convert | met |
-| double_event_plates (project) | 0.25 of vdd | 0.009 | 0.007 | 0.012 | double_event | met |
-| double_event_code (project) | 0 LSB | 0 | 0 | 0 | double_event | met |
-| msb_decision (project) | 20 ns | 3.01 | 4.88 | 1.96 | decision | met |
-| small_decision (project) | 20 ns | 3.66 | 6.44 | 2.45 | decision | met |
-| lsb_decision (project) | 4 ns | 2.00 | 2.72 | 1.48 | decision | met |
-| loser_share (project) | 0.25 of vdd | 0.012 | 0.017 | 0.024 | decision | met |
-| core_pd_current (project) | 1 uA | | | 0.150 | startup | met |
-| sampler_ron (project) | 300 ohm | 99 | 124 | 107 | sampler | met |
-| sampler_hold (project) | 0.1 LSB | 0.000 | 0.000 | 0.012 | sampler | met |
-| sampler_powerup (project) | 0.1 LSB | 0.000 | 0.001 | 0.000 | sampler | met |
-| sampler_powerup_first (project) | 0.1 LSB | 45.7 | 84.7 | 4.2 | sampler | out of reach, pending |
-| sampler_stress_bulk (project) | 1.6 V | 1.273 | 1.214 | 1.372 | sampler | met |
+| msb_decision (project; the drawn core's own row at ss: 18 ns) | 20 ns | 2.62 | 4.23 | 1.99 | decision | met |
+| small_decision (project) | 20 ns | 3.36 | 5.33 | 2.28 | decision | met |
+| lsb_decision (project) | 4 ns | 1.68 | 2.10 | 1.52 | decision | met |
+| loser_share (project) | 0.25 of vdd | 0.139 | 0.102 | 0.132 | decision | met |
+| core_pd_current (project) | 1 uA | | | 0.206 | startup | met |
+| sampler and double-event rows (project) | see signoff/tolsar.toml | | | | sampler, double_event | met as before, except sampler_powerup_first (out of reach, pending); the CI run below ran them |
 | model_sndr, model_agreement, logic_bench, logic_reset, flow rows | see limits | | | | | not built, pending |
 
-The sine record's 32 codes at tt are 241 16 232 34 207 65 170 106 127 151 83 191 46 223
-22 239 14 239 23 222 48 190 85 149 128 104 172 63 209 32 233 16. Every open row stands in
-signoff/pending with its reason, together with the model, the logic and flow benches and
-the core's layout, which come later.
-
-Other figures of the same run: the eoc setup after the last dout change is 1.13, 1.56 and
-0.96 ns at tt, ss and ff (convert), and 1.09, 1.72 and 0.75 ns in the gate-level logic
-testbench at the typical, slow and fast Liberty corners; the switch turns off 238, 384
-and 170 ps after track falls (sampler). The SAR control is 50 cells and 700 MOS.
+The systematic offset of the drawn core without mismatch is below 0.8 mV at both common
+modes (offset, tt, no mismatch). The eoc setup after the last dout change is 1.13, 1.56
+and 0.96 ns at tt, ss and ff (convert). The drawn core passes DRC with no violation and
+matches its schematic in LVS (49 devices, 9 ports), and the layout fault is caught.
+The clean-clone run of `.ci/run` (`make test`) on revision c91e5ed, with an empty HOME,
+took 66 minutes on 8 cores and exited 0: SIGNOFF OPEN for signoff/tolsar.toml, where
+everything that failed stands in signoff/pending, and SIGNOFF PASS for
+signoff/tolsar_core.toml. It reproduced every convert and core figure above to the last
+digit printed, ran the sampler, array and double-event benches with their rows met as
+before (sampler_powerup_first excepted), and caught both planted faults.
 
 ## Set-up
 
@@ -165,16 +160,18 @@ everything that failed is listed in signoff/pending, which CI prints.
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, from `signoff sim` runs of this
-revision.
+Single-thread CPU time of one run at the typical corner, from `signoff sim` runs. The
+noise, startup and decision figures were taken on the extracted core with the other
+cores busy, which makes them up to 1.8 times those of an idle machine; the others are
+from the previous revision's runs on an idle machine.
 
 | Bench | CPU time |
 |---|---|
 | sampler | 27 s |
-| noise | 6 s |
-| startup | 18 s |
+| noise | 11 s |
+| startup | 29 s |
 | offset | 17 s a sample, 16 samples a corner |
-| decision | 55 s |
+| decision | 99 s |
 | array | 31 s |
 | double_event | 100 s |
 | convert | about 29 minutes (28 to 32 at tt, ss and ff) |
@@ -184,7 +181,7 @@ A conversion costs about 95 CPU seconds: about 2400 time points of about 3.9 New
 iterations each, at 9.6 ms an iteration for the converter's 830 MOS, 700 of them in the
 logic. convert and sine therefore miss the budgets of 20 and 40 CPU minutes; this stands
 in signoff/pending. The whole of `make test` is about 175 CPU minutes, and CI takes about
-60 minutes on 8 cores, with sine on its critical path.
+66 minutes on 8 cores, with sine on its critical path.
 
 ## Layout of the repository
 
