@@ -325,18 +325,18 @@ proc apart {a b} {
 proc pack_tracks {intervals positive_below} {
     set items {}
     dict for {net span} $intervals {
-        if {[regexp {n$} $net] && [dict exists $intervals [regsub {n$} $net p]]} continue
-        set partner [regsub {p$} $net n]
-        if {$partner ne $net && [dict exists $intervals $partner]} {
-            set other [dict get $intervals $partner]
+        set pair [partner $net]
+        if {[regexp {n$} $net] && [dict exists $intervals $pair]} continue
+        if {[regexp {p$} $net] && [dict exists $intervals $pair]} {
+            set other [dict get $intervals $pair]
             set west [expr {min([lindex $span 0], [lindex $other 0])}]
             set east [expr {max([lindex $span 1], [lindex $other 1])}]
             if {[apart $span $other]} {
-                lappend items [list $west [list [list $net 0 $span] [list $partner 0 $other]]]
+                lappend items [list $west [list [list $net 0 $span] [list $pair 0 $other]]]
                 continue
             }
-            set lower [expr {$positive_below ? $net : $partner}]
-            set upper [expr {$positive_below ? $partner : $net}]
+            set lower [expr {$positive_below ? $net : $pair}]
+            set upper [expr {$positive_below ? $pair : $net}]
             lappend items [list $west [list [list "" 0 [list $west $east]] \
                 [list $lower 1 [dict get $intervals $lower]] [list $upper 3 [dict get $intervals $upper]] \
                 [list "" 4 [list $west $east]]]]
