@@ -27,7 +27,7 @@ xsample_p inp top_p top_n track vdd 0 tolsar_sampler
 xsample_n inn top_n top_p track vdd 0 tolsar_sampler
 vpd pd 0 0
 vclk comp_clk 0 0
-xcore top_p top_n comp_clk outp outn pd vref vdd 0 tolsar_core
+xcore top_p top_n comp_clk outp outn pd vdd 0 vref vdd 0 tolsar_core
 
 * PLATE CONTROLS
 * Every control is low but dout7; decided6 rises through a gate-like source resistance.

@@ -60,8 +60,10 @@ let pd_current_ua = -1e6*(idd_off1 + iref_off1)
 print pd_current_ua
 let pd_current_ua = -1e6*(idd_off2 + iref_off2)
 print pd_current_ua
-let power_uw = -1e6*(supply*idd_on + reference*iref_on)
-print power_uw
+let power_vdd_uw = -1e6*supply*idd_on
+let power_vref_uw = -1e6*reference*iref_on
+let power_uw = power_vdd_uw + power_vref_uw
+print power_uw power_vdd_uw power_vref_uw
 
 * SAMPLER STRESS
 set stress_track = xadc.track

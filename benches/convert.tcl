@@ -28,7 +28,7 @@ if {[catch {model::check_log $log_text "the convert deck ($log)"} message]} {
     exit 1
 }
 foreach line [split $log_text \n] {
-    if {[regexp {^(pd_current_ua|power_uw|stress_v|stress_bulk_v) = (\S+)$} $line]} {
+    if {[regexp {^(pd_current_ua|power_uw|power_vdd_uw|power_vref_uw|stress_v|stress_bulk_v) = (\S+)$} $line]} {
         puts $line
     }
 }

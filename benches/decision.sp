@@ -6,6 +6,8 @@ comparator decisions at the MSB, at the end of a conversion and for small inputs
 * the winning output rising through vdd/2. At 0.6 V common mode 1 mV gives the MSB
 * decision and at 0.05 V 2 mV the last one. Inputs of 1 to 300 uV of either sign
 * at both common modes give the latest decision and the losing output's peak.
+* The MSB decision at 0.7 V and the first stage's current at 0.6 V against 0.1 V
+* show its common-mode headroom.
 
 .param vcm=0.6 vid=1m
 
@@ -33,7 +35,7 @@ xarrayn inn vss cap_cmim w=58.3u l=58.3u
 xload_p outp 0 cparasitic c=20f
 xload_n outn 0 cparasitic c=20f
 
-xcore inp inn clk outp outn pd vref vdd vss tolsar_core
+xcore inp inn clk outp outn pd vdd vss vref vdd vss tolsar_core
 
 .control
 .include decision_measure.inc

@@ -6,15 +6,26 @@ let failed = 0
 let latest = 0
 let missing = 0
 let share = 0
+let ramp_cm600 = 0
+let ramp_cm100 = 0
+let ramp_failed = 0
 
-foreach cm 0.6 0.05
+* DECISIONS
+* The MSB input at 0.7 V common mode checks the first stage's headroom. It takes
+* no part in the losing output's share.
+foreach cm 0.6 0.05 0.7
   alterparam vcm = $cm
-  if $cm gt 0.3
-    set figure = t_msb_ns
-    set inputs = ( 1m -1m 1u -1u 30u -30u 100u -100u 300u -300u )
+  if $cm gt 0.65
+    set figure = t_msb_cm700_ns
+    set inputs = ( 1m -1m )
   else
-    set figure = t_lsb_ns
-    set inputs = ( 2m -2m 1u -1u 30u -30u 100u -100u 300u -300u )
+    if $cm gt 0.3
+      set figure = t_msb_ns
+      set inputs = ( 1m -1m 1u -1u 30u -30u 100u -100u 300u -300u )
+    else
+      set figure = t_lsb_ns
+      set inputs = ( 2m -2m 1u -1u 30u -30u 100u -100u 300u -300u )
+    end
   end
   let worst = 0
   let failed = 0
@@ -61,7 +72,7 @@ foreach cm 0.6 0.05
     if (clock_time ge 1) | (early gt 0) | (stuck gt 0)
       let winner = 0
     end
-    if loser gt share
+    if (loser gt share) & ($cm lt 0.65)
       let share = loser
     end
 
@@ -102,3 +113,46 @@ else
   echo "t_small_ns = $&latest"
 end
 echo "loser_share = $&share"
+
+* FIRST-STAGE CURRENT
+* The drains' mean rises at half the tail current on fixed capacitance, so the
+* ratio of its interpolated 0.1 to 0.3 V rise times is the inverse current ratio.
+alterparam vid = 1m
+foreach cm 0.6 0.1
+  alterparam vcm = $cm
+  reset
+  tran 5p 26n 0 10p
+  let half = v(vdd)[0] / 2
+  let index = vector(length(time))
+  let mean = (v(xcore.xcomparator.firstp) + v(xcore.xcomparator.firstn)) / 2
+  let clock_index = vecmin(index + (v(clk) lt half) * 1e9)
+  let start_index = vecmin(index + ((mean lt 0.1) + (index le clock_index) gt 0) * 1e9)
+  let end_index = vecmin(index + ((mean lt 0.3) + (index le clock_index) gt 0) * 1e9)
+  let reset_low = 0
+  if clock_index lt 1e9
+    let reset_low = mean[clock_index] lt 0.1
+  end
+  if (end_index lt 1e9) & reset_low
+    let below_start = start_index - 1
+    let below_end = end_index - 1
+    let rise_start = time[start_index] - (mean[start_index] - 0.1) / (mean[start_index] - mean[below_start]) * (time[start_index] - time[below_start])
+    let rise_end = time[end_index] - (mean[end_index] - 0.3) / (mean[end_index] - mean[below_end]) * (time[end_index] - time[below_end])
+    let ramp = (rise_end - rise_start) * 1e9
+    echo "cm $cm: first-stage drains rise from 0.1 to 0.3 V in $&ramp ns"
+    if $cm gt 0.3
+      let ramp_cm600 = ramp
+    else
+      let ramp_cm100 = ramp
+    end
+  else
+    echo "cm $cm: the first-stage drains were not reset or never reach 0.3 V after the clock rises"
+    let ramp_failed = 1
+  end
+end
+
+if ramp_failed | (ramp_cm600 le 0) | (ramp_cm100 le 0)
+  echo "cm_current_ratio: a first-stage ramp is missing, so no figure"
+else
+  let ratio = ramp_cm100 / ramp_cm600
+  echo "cm_current_ratio = $&ratio"
+end

@@ -32,7 +32,7 @@ rinn driven inn 200
 xload_p outp 0 cparasitic c=20f
 xload_n outn 0 cparasitic c=20f
 
-xcore inp inn clk outp outn pd vref vdd vss tolsar_core
+xcore inp inn clk outp outn pd vdd vss vref vdd vss tolsar_core
 
 * DRAIN HOLD AND CURRENT SENSE
 * The hold resistors are open during the transient and closed for .noise.

@@ -29,7 +29,7 @@ xarrayn inn vss cap_cmim w=58.3u l=58.3u
 xload_p outp 0 cparasitic c=20f
 xload_n outn 0 cparasitic c=20f
 
-xcore inp inn clk outp outn pd vref vdd vss tolsar_core
+xcore inp inn clk outp outn pd vdd vss vref vdd vss tolsar_core
 
 .control
 .include offset_measure.inc

@@ -57,9 +57,14 @@ foreach cm 0.6 0.1
   end
 end
 
+* SHIFT
+* The signed shift is the offset at 0.6 V less that at 0.1 V.
 if failed
   echo "vos_shift_mv: an offset is missing, so no figure"
+  echo "vos_shift_signed_mv: an offset is missing, so no figure"
 else
-  let shift = abs(upper - lower)
+  let signed = upper - lower
+  let shift = abs(signed)
   echo "vos_shift_mv = $&shift"
+  echo "vos_shift_signed_mv = $&signed"
 end

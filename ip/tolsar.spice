@@ -14,7 +14,7 @@ xdac top_p top_n dout7 dout6 dout5 dout4 dout3 dout2 dout1
 + dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 vref vss tolsar_cdac
 
 * COMPARATOR AND BIAS
-xcore top_p top_n comp_clk comp_p comp_n pd vref vdd vss tolsar_core
+xcore top_p top_n comp_clk comp_p comp_n pd vdd vss vref vdd vss tolsar_core
 
 * SAR CONTROL
 xlogic clk pd comp_p comp_n track comp_clk

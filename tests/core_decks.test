@@ -55,44 +55,67 @@ test core-noise-stale {a second pass without a latch decision keeps no first-pas
 # OFFSET
 # The search resolves 100 mV / 2^13, about 12 uV.
 test core-offset-known {offsets of 3.1 and -1.2 mV and their shift} -body {
-    core_check [core_run offset_known] vos_cm600_mv 3.1 0.0122 vos_cm100_mv -1.2 0.0122 vos_shift_mv 4.3 0.0244
-} -result {{vos_cm600_mv ok} {vos_cm100_mv ok} {vos_shift_mv ok}}
+    core_check [core_run offset_known] vos_cm600_mv 3.1 0.0122 vos_cm100_mv -1.2 0.0122 vos_shift_mv 4.3 0.0244 \
+        vos_shift_signed_mv 4.3 0.0244
+} -result {{vos_cm600_mv ok} {vos_cm100_mv ok} {vos_shift_mv ok} {vos_shift_signed_mv ok}}
 
-test core-offset-swapped {the same offsets at the other common modes} -body {
-    core_check [core_run offset_swapped] vos_cm600_mv -1.2 0.0122 vos_cm100_mv 3.1 0.0122 vos_shift_mv 4.3 0.0244
-} -result {{vos_cm600_mv ok} {vos_cm100_mv ok} {vos_shift_mv ok}}
+test core-offset-swapped {the same offsets at the other common modes turn the signed shift over} -body {
+    core_check [core_run offset_swapped] vos_cm600_mv -1.2 0.0122 vos_cm100_mv 3.1 0.0122 vos_shift_mv 4.3 0.0244 \
+        vos_shift_signed_mv -4.3 0.0244
+} -result {{vos_cm600_mv ok} {vos_cm100_mv ok} {vos_shift_mv ok} {vos_shift_signed_mv ok}}
 
 test core-offset-beyond {an offset of 60 mV at 0.1 V prints no shift} -body {
     set figures [core_run offset_beyond]
-    concat [core_check $figures vos_cm600_mv 3.1 0.0122] [core_absent $figures vos_cm100_mv vos_shift_mv]
-} -result {{vos_cm600_mv ok} {vos_cm100_mv withheld} {vos_shift_mv withheld}}
+    concat [core_check $figures vos_cm600_mv 3.1 0.0122] \
+        [core_absent $figures vos_cm100_mv vos_shift_mv vos_shift_signed_mv]
+} -result {{vos_cm600_mv ok} {vos_cm100_mv withheld} {vos_shift_mv withheld} {vos_shift_signed_mv withheld}}
 
 test core-offset-below {an offset of -60 mV at 0.6 V prints no shift} -body {
     set figures [core_run offset_below]
-    concat [core_check $figures vos_cm100_mv -1.2 0.0122] [core_absent $figures vos_cm600_mv vos_shift_mv]
-} -result {{vos_cm100_mv ok} {vos_cm600_mv withheld} {vos_shift_mv withheld}}
+    concat [core_check $figures vos_cm100_mv -1.2 0.0122] \
+        [core_absent $figures vos_cm600_mv vos_shift_mv vos_shift_signed_mv]
+} -result {{vos_cm100_mv ok} {vos_cm600_mv withheld} {vos_shift_mv withheld} {vos_shift_signed_mv withheld}}
 
 test core-offset-dead {a comparator that never decides prints nothing} -body {
     core_run offset_dead
 } -returnCodes error -match glob -result {*printed no figure*}
 
 # DECISION
-# Decisions of 3 and 2 ns at the MSB, 2.5 and 1.5 ns at the LSB, 7 and 4 ns for
-# small inputs, and losers of 0.2 and 0.1 of vdd, the worst first or last.
-set core_all {t_msb_ns 3 0.01 t_lsb_ns 2.5 0.01 t_small_ns 7 0.01 loser_share 0.2 0.001}
+# Decisions of 3 and 2 ns at the MSB, 5 and 4 ns at the MSB at 0.7 V, 2.5 and
+# 1.5 ns at the LSB, 7 and 4 ns for small inputs, and losers of 0.2 and 0.1 of
+# vdd, the worst first or last. The loser of 0.3 at 0.7 V is left out of the
+# share. The first-stage drains take 0.4 ns at 0.1 V against 0.5 ns at 0.6 V, so
+# the current ratio is 0.8.
+set core_all {t_msb_ns 3 0.01 t_lsb_ns 2.5 0.01 t_small_ns 7 0.01 loser_share 0.2 0.001
+    t_msb_cm700_ns 5 0.01 cm_current_ratio 0.8 0.001}
+set core_all_result {{t_msb_ns ok} {t_lsb_ns ok} {t_small_ns ok} {loser_share ok} {t_msb_cm700_ns ok} {cm_current_ratio ok}}
 
 test core-decision-order {worst cases first} -body {
     core_check [core_run decision_order] {*}$core_all
-} -result {{t_msb_ns ok} {t_lsb_ns ok} {t_small_ns ok} {loser_share ok}}
+} -result $core_all_result
 
 test core-decision-reverse {worst cases last} -body {
     core_check [core_run decision_reverse] {*}$core_all
-} -result {{t_msb_ns ok} {t_lsb_ns ok} {t_small_ns ok} {loser_share ok}}
+} -result $core_all_result
+
+test core-decision-swapped {drains that are faster at 0.6 V give a ratio above 1} -body {
+    core_check [core_run decision_swapped] cm_current_ratio 1.25 0.001
+} -result {{cm_current_ratio ok}}
+
+test core-decision-flat {drains that stop short of 0.3 V withhold the ratio} -body {
+    set figures [core_run decision_flat]
+    concat [core_absent $figures cm_current_ratio] [core_check $figures t_msb_ns 3 0.01]
+} -result {{cm_current_ratio withheld} {t_msb_ns ok}}
+
+test core-decision-silent {a missing decision at 0.7 V withholds t_msb_cm700_ns alone} -body {
+    set figures [core_run decision_silent]
+    concat [core_absent $figures t_msb_cm700_ns] [core_check $figures t_msb_ns 3 0.01 cm_current_ratio 0.8 0.001]
+} -result {{t_msb_cm700_ns withheld} {t_msb_ns ok} {cm_current_ratio ok}}
 
 test core-decision-wrong {a wrong MSB decision withholds t_msb_ns alone} -body {
     set figures [core_run decision_wrong]
-    concat [core_absent $figures t_msb_ns] [core_check $figures t_lsb_ns 2.5 0.01 t_small_ns 7 0.01]
-} -result {{t_msb_ns withheld} {t_lsb_ns ok} {t_small_ns ok}}
+    concat [core_absent $figures t_msb_ns] [core_check $figures t_lsb_ns 2.5 0.01 t_small_ns 7 0.01 t_msb_cm700_ns 5 0.01]
+} -result {{t_msb_ns withheld} {t_lsb_ns ok} {t_small_ns ok} {t_msb_cm700_ns ok}}
 
 test core-decision-missing {a small input without a decision withholds t_small_ns} -body {
     set figures [core_run decision_missing]
@@ -109,9 +132,9 @@ test core-decision-reset {an output high before the clock or after it falls is n
     concat [core_check $figures t_msb_ns 3 0.01] [core_absent $figures t_lsb_ns t_small_ns]
 } -result {{t_msb_ns ok} {t_lsb_ns withheld} {t_small_ns withheld}}
 
-test core-decision-noclock {without a clock edge no decision time is printed} -body {
-    core_absent [core_run decision_noclock] t_msb_ns t_lsb_ns t_small_ns
-} -result {{t_msb_ns withheld} {t_lsb_ns withheld} {t_small_ns withheld}}
+test core-decision-noclock {without a clock edge no decision time or ratio is printed} -body {
+    core_absent [core_run decision_noclock] t_msb_ns t_lsb_ns t_small_ns t_msb_cm700_ns cm_current_ratio
+} -result {{t_msb_ns withheld} {t_lsb_ns withheld} {t_small_ns withheld} {t_msb_cm700_ns withheld} {cm_current_ratio withheld}}
 
 # START-UP
 test core-startup-ramp {lower current after the ramp, settling after an overshoot} -body {

@@ -36,7 +36,7 @@ xarrayn inn 0 cap_cmim w=58.3u l=58.3u
 xload_p outp 0 cparasitic c=20f
 xload_n outn 0 cparasitic c=20f
 
-xcore inp inn clk outp outn pd vref vdd 0 tolsar_core
+xcore inp inn clk outp outn pd vdd 0 vref vdd 0 tolsar_core
 
 .control
 * TABLES AND ACCUMULATORS

@@ -59,7 +59,7 @@ xwire_top_n top_n 0 cparasitic c=15f
 vfirst first 0 pulse(0 {vdd} {start+71.5n} {edge} {edge} {4.5n-edge} 8n 8)
 vsecond clock_source first pulse(0 {vdd} {start+166.5n} {edge} {edge} {4.5n-edge} 8n 8)
 rclock clock_source clock 1k
-xcore top_p top_n clock comp_p comp_n pd vref vdd 0 tolsar_core
+xcore top_p top_n clock comp_p comp_n pd vdd 0 vref vdd 0 tolsar_core
 xload_p comp_p 0 cparasitic c=20f
 xload_n comp_n 0 cparasitic c=20f
 

@@ -51,7 +51,7 @@ xn0 top_n dac_n0 vref vss standin_plate units=1 unit=30f
 cdummy_n top_n vss 30f
 .ends tolsar_cdac
 
-.subckt tolsar_core inp inn clk outp outn pd vref vdd vss
+.subckt tolsar_core inp inn clk outp outn pd pdshare ishare vref vdd vss
 xcomparator inp inn clk outp outn vdd vss tolsar_comparator
 .ends tolsar_core
 
