@@ -9,9 +9,9 @@ JOBS ?= $(shell nproc)
 CROSSING_CORNERS := ss,ff_hot_low,ss_cold_high,ss_passives_best,ff_passives_worst
 CROSSING_BENCHES := sampler array decision startup convert
 
-.PHONY: all logic layout layout-picture test test-tcl signoff convert crossings clean
+.PHONY: all logic layout extracted layout-picture test test-tcl signoff convert crossings clean
 
-all: logic layout
+all: logic layout extracted
 
 logic: build/tolsar_logic.spice
 
@@ -28,12 +28,23 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/tolsar_core.gds
 
-build/layout/tolsar_core.gds: scripts/layout.tcl scripts/gds.tcl
+CORE_SCHEMATIC := ip/tolsar_core.spice ip/tolsar_bias.spice ip/tolsar_comparator.spice
+
+# The layout script reads its device sizes from the schematic.
+build/layout/tolsar_core.gds: scripts/layout.tcl scripts/gds.tcl $(CORE_SCHEMATIC)
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/layout.tcl < /dev/null > magic.log 2>&1
 	@if grep -q "^Error" build/layout/magic.log || ! test -s $@; then \
 		grep -B2 -A2 "^Error" build/layout/magic.log; echo "layout script failed: build/layout/magic.log"; rm -f $@; exit 1; fi
+
+# Magic's extraction rules for this kit hold no well capacitance, so the core is
+# simulated as its extraction with the input pair's n-well junction added.
+extracted: build/extracted/tolsar_core_well.spice
+
+build/extracted/tolsar_core_well.spice: build/layout/tolsar_core.gds scripts/well.tcl $(CORE_SCHEMATIC)
+	signoff extract signoff/extract/tolsar_core.toml tolsar_core
+	tclsh scripts/well.tcl build/extracted/tolsar_core.spice build/layout/tolsar_core_well.txt $@
 
 # Outside CI: the committed picture of the core's layout.
 layout-picture: layout
@@ -46,7 +57,7 @@ test: test-tcl signoff
 test-tcl:
 	tclsh tests/all.tcl
 
-signoff: logic layout
+signoff: logic layout extracted
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -54,11 +65,11 @@ signoff: logic layout
 		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
-convert: logic
+convert: logic layout extracted
 	signoff sim signoff/tolsar.toml convert --corner tt
 
 # Outside CI: each block's shortest bench, and the whole converter, at the crossings.
-crossings: logic
+crossings: logic layout extracted
 	@mkdir -p build/crossings
 	$(MAKE) -j $(JOBS) $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	tclsh scripts/crossings.tcl doc/crossings.rst $(CROSSING_BENCHES:%=build/signoff/crossings.sim.%/spec/values.csv) \
@@ -85,16 +96,16 @@ records: records-models
 	status=0; for record in linearity spectra; do tclsh scripts/records.tcl $$record || status=1; done; \
 	tclsh scripts/records.tcl yield -draws $(RECORD_DRAWS) || status=1; exit $$status
 
-records-models: logic layout
+records-models: logic layout extracted
 	tclsh scripts/records.tcl models
 
-records-linearity: logic layout
+records-linearity: logic layout extracted
 	tclsh scripts/records.tcl linearity
 
-records-spectra: logic layout
+records-spectra: logic layout extracted
 	tclsh scripts/records.tcl spectra
 
-records-yield: logic layout
+records-yield: logic layout extracted
 	tclsh scripts/records.tcl yield -draws $(RECORD_DRAWS)
 
 # The convert runs come from signoff sim signoff/tolsar.toml convert --corner C --out build/convert_C.

@@ -1,0 +1,5 @@
+* tolsar_core, extracted by Magic
+.subckt tolsar_core inp inn clk outp outn pd pdshare ishare vref vdd vss
+X0 xcomparator_firstp inp xcomparator_common xcomparator_common sg13_lv_pmos ad=0.51p pd=3.68u as=0.51p ps=3.68u w=1.5u l=0.35u
+Cw0 vss xcomparator_common 2.7f
+.ends tolsar_core
