@@ -4,9 +4,11 @@ Design review
 Each finding is stated as the case that fails, with the fix that the design carries
 and the run or test that shows it. R1 to R8 came from the review of the plan before any
 circuit was drawn, C1 to C3 from a second reading of the plan, D1 to D9 from the review
-of the first circuit, E1 to E3 from the review of the changed plan, and L1 to L6 from the
+of the first circuit, E1 to E3 from the review of the changed plan, L1 to L6 from the
 review of the changed SAR control's structure, which a reviewer who had only the
-specification, the plan and a description of the structure read before it was built.
+specification, the plan and a description of the structure read before it was built,
+and F1 to F9 from the review of the drawn converter. F4 and F6 to F8 are converter
+repairs that are not built yet and stand in signoff/pending.
 Figures come from the runs named in the README.
 
 .. list-table::
@@ -260,3 +262,76 @@ Figures come from the runs named in the README.
      - The step flops are clocked by the delayed decision and the settling chain follows
        them, so the array's time counts from the capture.
      - project rows bit_cycle and conversion_time (convert, every corner)
+   * - F1
+     - The offset shift passed only on its seed: 48 further samples at ff gave 4.81 mV, with
+       a mean of the signed shift of 1.4 mV and a sigma of 1.5 mV. The first stage's
+       current halved between 0.1 and 0.6 V common mode (F2), and the drawn wiring coupled
+       unequally (F3).
+     - serious
+     - A first stage whose current is set by its bias at every common mode (F2) and a
+       hand-placed, mirrored drawing (F3). With no mismatch the schematic's offset is zero
+       within the 12 uV search step.
+     - rows offset_cm600 and offset_cm100 (no mismatch, 0.3 mV), offset_shift (worst of 16)
+       and offset_shift_spread (mean plus and minus three sigma of 30 samples) on the
+       offset bench at every corner, each 30-sample run repeated with a second seed
+   * - F2
+     - At 0.6 V common mode the first stage's tail sat in deep triode (common source 29 mV
+       below vref at ss), the current from vref at 0.6 V was 20 against 48 uA at 0.05 V,
+       and the MSB decision at 0.75 V took 29.5 ns at ss.
+     - serious
+     - A wide input pair near weak inversion (8/0.25 um a side) on a wide 1 um long tail,
+       five times a local diode, so the tail keeps its saturation at 0.6 V and its current
+       barely moves with its drain voltage. A 0.5 um tail left the current ratio at 0.874
+       at ss. The datasheet states the common-mode range that the decision bench shows.
+     - rows cm_current (first-stage current at 0.6 V over 0.1 V, within 15%) and
+       msb_decision_cm700 (1 mV at 0.7 V within 18 ns) on the decision bench at every corner
+   * - F3
+     - The core was drawn like a routed digital block: 6,263 um2, 18 to 25 fF on each inner
+       node, the nets of each pair side by side and clk coupling 1.80 fF into latchn
+       against 1.01 fF into latchp. The wiring forced the 24 times tail.
+     - serious
+     - The core is drawn by hand placement: matched rows of abutted devices, common-centroid
+       quads with dummies, mirrored sides, short local wiring with vss shields between the
+       nets of a pair, clk and reset fed from the centre line. The tail is five times a
+       3 uA leg instead of 24 times the reference.
+     - wiring bench on the extracted core (rows inner_wiring, 5 fF, and pair_wiring, 2%),
+       area printed as tolsar_core.area_um2, stretch row power_compact (120 uW at tt)
+   * - F4
+     - A clock stopped low drains the boost capacitors through the floating domain's
+       leakage, about 0.12 V/us at ff, 125 C, 1.08 V.
+     - serious
+     - Not built yet.
+     - listed in signoff/pending
+   * - F5
+     - vbp could not be shared with a second channel: it moved by 66 mV while the
+       comparator clocked, and one channel's pd pulled it to vref for both.
+     - serious
+     - The bias sinks a copy of its reference current for each channel (ibias, and ishare for
+       a second channel), each comparator takes its own through a local diode decoupled to
+       vref beside its tail and has its own pd, and the bias stops only when pd and
+       pdshare are both high.
+     - share bench at every corner: rows share_time (5%), share_offset (0.1 mV) and
+       share_decides
+   * - F6
+     - Code-centre inputs hide up to half an LSB of DC error, and the model's agreement
+       cannot be read finer than a code.
+     - moderate
+     - Not built yet.
+     - listed in signoff/pending
+   * - F7
+     - dout7 to dout1 drive the pins and the positive plates alike.
+     - moderate
+     - Not built yet.
+     - listed in signoff/pending
+   * - F8
+     - The reference load is not stated.
+     - moderate
+     - Not built yet.
+     - listed in signoff/pending
+   * - F9
+     - The extracted core has no capacitance from the input pair's n-well to the substrate.
+     - moderate
+     - Magic's extraction rules for this kit hold no well capacitance. The simulated core
+       is its extraction with the well's junction added as one capacitor on common, sized
+       from the drawn well and the kit's isolbox junction data at 0.5 V (scripts/well.tcl).
+     - make extracted; every bench on the extracted core; a 'tool:' row in signoff/pending

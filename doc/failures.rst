@@ -342,3 +342,59 @@ core, as named.
   coupling to pd from 16 to 2 fF, which gained little. The pull-up is now 20 um long,
   for about 0.4 uA and half the channel charge, and the reference settles in 65 to 76 ns
   (startup, extracted core).
+
+Core redesign and hand placement
+--------------------------------
+
+The comparator was redesigned for common-mode headroom and a bias that a second
+channel can share, and the core redrawn by hand placement. Schematic figures below come
+from `signoff sim ... --schematic` runs of the decision bench at ss, and the extracted
+ones from runs on the drawn core, as named.
+
+- **Current ratio short at ss with a 0.5 um tail.** With the wide pair near weak
+  inversion and a 16/0.5 um tail, the first stage's current at 0.6 V common mode was 0.874
+  of that at 0.1 V at ss, inside the 15% row by little. The tail had 0.61 V across it at
+  0.1 V common mode and 0.12 V at 0.6 V, and at 0.5 um its current followed its drain. A
+  wider tail at the same length gave 0.882, a 12 um pair 0.891 with a slower lsb decision,
+  and a 2 um tail 0.936 with the 0.7 V decision 0.3 ns slower. The tail and its diode
+  are now 1 um long at the same width to length, and the ratio is 0.92 at ss.
+- **lsb decision slow on the drawn core.** With the tail four times its diode the lsb
+  decision at ss took 3.21 ns on the schematic and 4.3 ns on the first hand-placed
+  drawing, against the 4 ns row. Of the 4.3 ns, the first-stage drains took 2.1 ns to
+  reach the latch's inputs, with about 9 fF of drawn wiring beside 7.5 fF of integration
+  capacitor and the latch's input gates. The tail is now five times the diode (2.75 ns
+  on the schematic), which costs about 4 uW at tt. Halving the latch's input devices
+  gained only 0.06 ns more and was not taken.
+- **Rows stacked with long risers.** The first hand-placed drawing put each device group
+  in its own row and joined the rows with Metal3 risers that ran side by side through the
+  middle of the stack, next to the clk riser. The signal nodes carried 9 to 12 fF, the hold
+  node ran 30 um because its clear device sat four rows away, and the two fallen nets
+  crossed the full width at different levels (17% apart). A first tightening of the
+  straps took the worst node from 11.75 to 11.38 fF.
+- **Facing rows.** The latch's input row and the cross-coupled row now face each other
+  with the hold nodes in the band between them, the cross-coupled row's gates face the
+  PMOS row's gates, each fallen inverter sits on the side that uses it, and only one
+  latch strap and one fallen strap cross the middle on each side. The worst signal node
+  is now 7.18 fF (latchp) and every pair is within 0.21% (wiring bench, extracted core),
+  but the first-stage drains (6.7 fF, held by the 9 um rise from the lower input row) and
+  the latch nodes stay above the 5 fF row. A shared gate band for the cross-coupled and
+  PMOS rows, without the ring edges between them, was estimated to give about 6 fF and
+  was not drawn.
+- **Metal below minimum area.** Short column extensions on the narrow devices came to
+  0.0897 um2 against 0.09 (M1.d), and a minimum strap centred off the 5 nm grid rounded
+  down to 0.143 um2 (M2.d) after the tail grew to ten fingers. Extensions are now at least
+  0.35 um long, and strap ends are snapped outward to the grid.
+- **Aligned columns of facing rows.** In mirror image the drain columns of the two NMOS
+  rows interleave, and their extensions clashed on Metal1. The cross-coupled row is drawn
+  B A B A, so columns of one net line up, and the foot, reset and dummy sources run to vss
+  over their own rows.
+- **Grounds joined through the substrate only.** The vss rings of the clock and latch rows
+  met only through the substrate, which LVS refuses. Metal ties now join them, and the
+  join runs on the input shield risers, which also took 0.8 fF off each first-stage node.
+- **No well capacitance in the extraction.** Magic's extraction rules for this kit hold
+  no n-well capacitance, so the input pair's well (about 100 um2) added nothing to
+  common. The simulated core now carries it as a capacitor of about 26 fF (make extracted).
+  The extraction run by signoff with that netlist configured reads its own output, so
+  Magic's own extraction comes from a configuration without it
+  (signoff/extract/tolsar_core.toml).
+
