@@ -324,14 +324,18 @@ proc adc::code_difference {first second} {
 
 # A deck that signoff's header and netlist serve: the bench's own .include of the top
 # level is replaced by the top level's text without its block includes, which the
-# netlist holds, and the bench's other includes by their full paths.
-proc adc::command_deck {bench top header netlist} {
+# netlist holds, and the bench's other includes by their full paths. The instances
+# named in meters have their supply pins metered (adc::meter_supplies).
+proc adc::command_deck {bench top header netlist {meters {}}} {
     set folder [file dirname [file normalize $bench]]
     set body {}
     foreach line [split [files::read_text $top] \n] {
         if {![regexp -nocase {^\s*\.include\s} $line]} {
             lappend body $line
         }
+    }
+    if {[llength $meters] > 0} {
+        set body [meter_supplies $body $meters]
     }
     set lines {}
     set replaced 0
@@ -350,6 +354,68 @@ proc adc::command_deck {bench top header netlist} {
         error "$bench includes [file tail $top] $replaced times, not once"
     }
     return [join $lines \n]
+}
+
+# Lines of a top level in which each named instance takes its vdd and vref pins
+# through a 0 V source of its own, vmeter_INSTANCE_SUPPLY, placed before .ends, so
+# that a deck can read each block's supply current. An instance that is missing, or
+# that has neither supply, fails.
+proc adc::meter_supplies {lines instances} {
+    set logical {}
+    foreach line $lines {
+        if {[regexp {^\+} $line] && [llength $logical] > 0} {
+            lset logical end [concat [lindex $logical end] [list $line]]
+        } else {
+            lappend logical [list $line]
+        }
+    }
+    set result {}
+    set meters {}
+    set found {}
+    foreach group $logical {
+        set name [string tolower [lindex [split [string trim [lindex $group 0]]] 0]]
+        if {[regexp -nocase {^\.ends\M} [string trim [lindex $group 0]]]} {
+            lappend result {*}$meters
+            set meters {}
+        }
+        if {$name ni $instances} {
+            lappend result {*}$group
+            continue
+        }
+        if {$name in $found} {
+            error "instance $name appears twice in the top level"
+        }
+        lappend found $name
+        set supplies {}
+        foreach line $group {
+            set words {}
+            foreach word [split $line " "] {
+                if {$word in {vdd vref}} {
+                    if {$word ni $supplies} {
+                        lappend supplies $word
+                    }
+                    set word ${word}_$name
+                }
+                lappend words $word
+            }
+            lappend result [join $words " "]
+        }
+        if {[llength $supplies] == 0} {
+            error "instance $name has no vdd or vref pin to meter"
+        }
+        foreach supply $supplies {
+            lappend meters "vmeter_${name}_$supply $supply ${supply}_$name 0"
+        }
+    }
+    foreach name $instances {
+        if {$name ni $found} {
+            error "no instance $name in the top level"
+        }
+    }
+    if {[llength $meters] > 0} {
+        error "the top level ends without .ends after [join $instances {, }]"
+    }
+    return $result
 }
 
 # SPECTRUM

@@ -15,8 +15,9 @@ set folder $env(SIGNOFF_DIR)
 # such line voids the run.
 set deck [file join $folder convert.sp]
 set log [file join $folder convert.log]
+# Each block's supply pins are metered, for the power by block.
 model::write_text $deck [adc::command_deck [file join $here convert.sp] [file join $here .. ip tolsar.spice] \
-                             $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+                             $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {xsample_p xsample_n xdac xcore xlogic}]
 cd $folder
 if {[catch {exec ngspice -b convert.sp >& $log} message]} {
     puts stderr "convert: ngspice failed ($message); see $log"
@@ -28,7 +29,7 @@ if {[catch {model::check_log $log_text "the convert deck ($log)"} message]} {
     exit 1
 }
 foreach line [split $log_text \n] {
-    if {[regexp {^(pd_current_ua|power_uw|power_vdd_uw|power_vref_uw|stress_v|stress_bulk_v) = (\S+)$} $line]} {
+    if {[regexp {^(pd_current_ua|power_\w+_uw|power_uw|stress_v|stress_bulk_v) = (\S+)$} $line]} {
         puts $line
     }
 }

@@ -280,7 +280,7 @@ Figures come from the runs named in the README.
        and the MSB decision at 0.75 V took 29.5 ns at ss.
      - serious
      - A wide input pair near weak inversion (8/0.25 um a side) on a wide 1 um long tail,
-       five times a local diode, so the tail keeps its saturation at 0.6 V and its current
+       six times a local diode, so the tail keeps its saturation at 0.6 V and its current
        barely moves with its drain voltage. A 0.5 um tail left the current ratio at 0.874
        at ss. The datasheet states the common-mode range that the decision bench shows.
      - rows cm_current (first-stage current at 0.6 V over 0.1 V, within 15%) and
@@ -292,7 +292,7 @@ Figures come from the runs named in the README.
      - serious
      - The core is drawn by hand placement: matched rows of abutted devices, common-centroid
        quads with dummies, mirrored sides, short local wiring with vss shields between the
-       nets of a pair, clk and reset fed from the centre line. The tail is five times a
+       nets of a pair, clk and reset fed from the centre line. The tail is six times a
        3 uA leg instead of 24 times the reference.
      - wiring bench on the extracted core (rows inner_wiring, 5 fF, and pair_wiring, 2%),
        area printed as tolsar_core.area_um2, stretch row power_compact (120 uW at tt)

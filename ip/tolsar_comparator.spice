@@ -9,7 +9,7 @@ xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 * other channel sees this one's kicks. The tail's own gate, mostly to its source
 * on vref, decouples vtail. A 120 fF cap_cmim beside it slowed the wake by 27 ns.
 xsteer vtail pdb ibias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the leg current while up
-xdiode vtail vtail vref vref sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ a fifth of the tail, at its length
+xdiode vtail vtail vref vref sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ a sixth of the tail, at its length
 xoff vtail pdb vref vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tail off in power-down
 
 * CLOCK INVERTER, VREF DOMAIN
@@ -20,7 +20,7 @@ xclockn reset clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u
 * The tail is never switched off. In reset its current flows through the pair
 * into the drain resets, so the pair's channel charge stays put when clk rises and
 * does not pull the lower top plate up.
-xtail common vtail vref vref sg13_lv_pmos w=40u l=1u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ five times the diode, for the lsb decision against the drawn wiring; 1 um long, so that its current holds with 0.1 V across it at 0.6 V common mode
+xtail common vtail vref vref sg13_lv_pmos w=48u l=1u ng=12 as=16.32p ad=16.32p ps=96.68u pd=96.68u $ six times the diode, for the lsb decision against the drawn wiring; 1 um long, so that its current holds with 0.1 V across it at 0.6 V common mode
 * The pair's n-well is its common source, so the threshold does not move with
 * the input common mode.
 xinputp firstp inp common common sg13_lv_pmos w=8u l=0.25u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ near weak inversion, so its tail keeps headroom at 0.6 V

@@ -160,6 +160,28 @@ test deck-no-top {a bench that never includes the top level fails} -body {
     adc::command_deck $bench $top /h/header.spice /n/cells.spice
 } -returnCodes error -match glob -result {*0 times, not once*}
 
+test meter-supplies {each named instance takes its supplies through its own meter, continuation lines too} -body {
+    adc::meter_supplies [list ".subckt top a vdd vref vss" "x1 a b vdd vss one" "x2 a vref vss" "+ vdd vss two" \
+                             "x3 a vdd_x vss three" ".ends top"] {x1 x2}
+} -result [list ".subckt top a vdd vref vss" "x1 a b vdd_x1 vss one" "x2 a vref_x2 vss" "+ vdd_x2 vss two" \
+               "x3 a vdd_x vss three" "vmeter_x1_vdd vdd vdd_x1 0" "vmeter_x2_vref vref vref_x2 0" \
+               "vmeter_x2_vdd vdd vdd_x2 0" ".ends top"]
+
+test meter-supplies-missing {an instance that the top level lacks fails} -body {
+    adc::meter_supplies [list ".subckt top a vdd" "x1 a vdd one" ".ends"] {x1 x9}
+} -returnCodes error -result {no instance x9 in the top level}
+
+test meter-supplies-none {an instance without a supply pin fails} -body {
+    adc::meter_supplies [list ".subckt top a vdd" "x1 a vss one" ".ends"] {x1}
+} -returnCodes error -result {instance x1 has no vdd or vref pin to meter}
+
+test meter-deck {the command deck meters the named instances} -body {
+    set folder [makeDirectory command_deck]
+    set top [makeFile ".include block.spice\n.subckt top a vdd\nx1 a vdd block\n.ends\n" top.spice $folder]
+    set bench [makeFile "title\n.include ../ip/top.spice\n.end\n" bench.sp $folder]
+    lrange [split [adc::command_deck $bench $top /h/header.spice /n/cells.spice {x1}] \n] 3 6
+} -result {{.subckt top a vdd} {x1 a vdd_x1 block} {vmeter_x1_vdd vdd vdd_x1 0} .ends}
+
 test deck-missing {a missing bench fails} -body {
     adc::command_deck /nonexistent/bench.sp /nonexistent/top.spice h n
 } -returnCodes error -match glob -result {*cannot read*}
