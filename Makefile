@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 CROSSING_CORNERS := ss,ff_hot_low,ss_cold_high,ss_passives_best,ff_passives_worst
 CROSSING_BENCHES := sampler array decision startup convert
 
-.PHONY: all logic layout extracted layout-picture test test-tcl signoff convert crossings clean
+.PHONY: all logic layout extracted layout-picture test test-tcl signoff convert power crossings clean
 
 all: logic layout extracted
 
@@ -67,6 +67,11 @@ signoff: logic layout extracted
 
 convert: logic layout extracted
 	signoff sim signoff/tolsar.toml convert --corner tt
+
+# Outside CI: the convert bench at tt with each block's supply pins metered, for the
+# README's power by block.
+power: logic layout extracted
+	signoff sim signoff/records/power.toml power --corner tt --out build/power
 
 # Outside CI: each block's shortest bench, and the whole converter, at the crossings.
 crossings: logic layout extracted

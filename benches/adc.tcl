@@ -7,6 +7,7 @@ namespace eval adc {
     variable lsb [expr {2.4 / 256}]
     variable columns {time clk pd eoc dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_source inn_source}
     variable probe_columns {top_p top_n comp_clk comp_p comp_n}
+    variable here [file dirname [file normalize [info script]]]
 }
 
 # WAVEFORM TABLES
@@ -327,6 +328,14 @@ proc adc::code_difference {first second} {
 # netlist holds, and the bench's other includes by their full paths. The instances
 # named in meters have their supply pins metered (adc::meter_supplies).
 proc adc::command_deck {bench top header netlist {meters {}}} {
+    set text [plain_deck $bench $top $header $netlist $meters]
+    if {[llength $meters] > 0} {
+        set text [join [meter_control [split $text \n] $meters] \n]
+    }
+    return $text
+}
+
+proc adc::plain_deck {bench top header netlist meters} {
     set folder [file dirname [file normalize $bench]]
     set body {}
     foreach line [split [files::read_text $top] \n] {
@@ -414,6 +423,38 @@ proc adc::meter_supplies {lines instances} {
     }
     if {[llength $meters] > 0} {
         error "the top level ends without .ends after [join $instances {, }]"
+    }
+    return $result
+}
+
+# Control lines of a deck whose top level is metered and instantiated as xadc: each
+# meter's current is saved before the first tran, and benches/power_measure.inc,
+# which prints the power by block, runs before .endc.
+proc adc::meter_control {lines instances} {
+    set vectors {}
+    foreach line $lines {
+        if {[regexp {^vmeter_(\S+)_(vdd|vref) } $line -> name supply] && $name in $instances} {
+            lappend vectors "v.xadc.vmeter_${name}_$supply#branch"
+        }
+    }
+    variable here
+    set include [file join $here power_measure.inc]
+    set result {}
+    set saved 0
+    set measured 0
+    foreach line $lines {
+        if {!$saved && [regexp {^\s*tran\s} $line]} {
+            lappend result "save [join $vectors]"
+            set saved 1
+        }
+        if {$saved && !$measured && [regexp -nocase {^\s*\.endc\M} $line]} {
+            lappend result ".include $include"
+            set measured 1
+        }
+        lappend result $line
+    }
+    if {!$saved || !$measured} {
+        error "the metered deck has no tran line or no .endc after it"
     }
     return $result
 }

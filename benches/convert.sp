@@ -45,8 +45,6 @@ vinn inn_source 0 pwl(0 0 10n {ln(hold)} 597.9n {ln(hold)} 598.1n {ln(c0)}
 .control
 save v(clk) v(pd) v(eoc) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(inp_source) v(inn_source) vvdd#branch vvref#branch
-+ v.xadc.vmeter_xsample_p_vdd#branch v.xadc.vmeter_xsample_n_vdd#branch v.xadc.vmeter_xdac_vref#branch
-+ v.xadc.vmeter_xcore_vdd#branch v.xadc.vmeter_xcore_vref#branch v.xadc.vmeter_xlogic_vdd#branch
 + v(inp) v(inn) v(vdd) v(xadc.track) v(xadc.top_p) v(xadc.top_n) v(xadc.comp_clk) v(xadc.comp_p) v(xadc.comp_n)
 + v(xadc.xsample_p.boost_bottom) v(xadc.xsample_p.boost_top) v(xadc.xsample_p.charge) v(xadc.xsample_p.delay) v(xadc.xsample_p.gate) v(xadc.xsample_p.latch) v(xadc.xsample_p.latch_n) v(xadc.xsample_p.release) v(xadc.xsample_p.set) v(xadc.xsample_p.set_n) v(xadc.xsample_p.track_d) v(xadc.xsample_p.track_n) v(xadc.xsample_n.boost_bottom) v(xadc.xsample_n.boost_top) v(xadc.xsample_n.charge) v(xadc.xsample_n.delay) v(xadc.xsample_n.gate) v(xadc.xsample_n.latch) v(xadc.xsample_n.latch_n) v(xadc.xsample_n.release) v(xadc.xsample_n.set) v(xadc.xsample_n.set_n) v(xadc.xsample_n.track_d) v(xadc.xsample_n.track_n)
 tran 0.5n 2800n 0 5n
@@ -66,9 +64,9 @@ let power_vdd_uw = -1e6*supply*idd_on
 let power_vref_uw = -1e6*reference*iref_on
 let power_uw = power_vdd_uw + power_vref_uw
 print power_uw power_vdd_uw power_vref_uw
+* The window of the power by block, when convert.tcl meters the blocks (-meters).
 let power_from = 750.1e-9
 let power_to = 2250.1e-9
-.include power_measure.inc
 
 * SAMPLER STRESS
 set stress_track = xadc.track

@@ -15,9 +15,18 @@ set folder $env(SIGNOFF_DIR)
 # such line voids the run.
 set deck [file join $folder convert.sp]
 set log [file join $folder convert.log]
-# Each block's supply pins are metered, for the power by block.
+# With -meters each block's supply pins are metered, for the power by block. The meters
+# cost CPU time (one run at tt took more than twice as long), so only the power run
+# outside CI takes them (signoff/records/power.toml).
+set meters {}
+if {$argv eq "-meters"} {
+    set meters {xsample_p xsample_n xdac xcore xlogic}
+} elseif {$argv ne ""} {
+    puts stderr "convert: unknown arguments '$argv'"
+    exit 1
+}
 model::write_text $deck [adc::command_deck [file join $here convert.sp] [file join $here .. ip tolsar.spice] \
-                             $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {xsample_p xsample_n xdac xcore xlogic}]
+                             $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $meters]
 cd $folder
 if {[catch {exec ngspice -b convert.sp >& $log} message]} {
     puts stderr "convert: ngspice failed ($message); see $log"

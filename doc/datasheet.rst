@@ -46,12 +46,12 @@ The Source column says whether a figure comes from transistor simulation with th
      -
      - V
      -
-   * - Input common mode
-     -
+   * - Input common mode (see Comparator)
      - 0.6
-     -
+     - 0.6
+     - 0.7
      - V
-     -
+     - extracted core
    * - Supply vdd
      - 1.08
      - 1.20
@@ -205,6 +205,25 @@ wait leaves). The first conversion after the release is valid at every corner
 Hold pd high while the supplies ramp. After a power-up with pd low the boost capacitor
 is charged only by the first hold, and the first sample can be wrong by up to 85 LSB at
 the slow corner (sampler_powerup_first, open). Every later sample is right.
+
+Comparator
+----------
+
+The comparator's first stage runs from vref through a 1 um long tail six times the
+bias's reference leg, on a wide input pair near weak inversion, so its current is set by
+the bias at every common mode: at 0.6 V common mode the first stage draws within 15% of
+its current at 0.1 V (cm_current), and a 1 mV input at 0.7 V common mode is decided well
+inside the 18 ns MSB slot at every corner (msb_decision_cm700). A conversion starts at
+the input common mode and moves both top plates toward ground, and the decision bench
+covers the common modes from 0.05 V, where the last comparisons of a 0.6 V input fall,
+to 0.7 V. The input common mode may therefore be 0.6 to 0.7 V; a lower one takes the
+last comparisons below the range that the runs show.
+
+The bias hands the comparator a current through a leg of its own, and a second leg
+(ishare) serves a second channel's comparator, whose own pd (pdshare) keeps the bias
+running. With a second comparator on the same bias clocked every 8 ns or powered down,
+one channel's decision time and offset at 0.1 V common mode move by at most 5% and 0.1 mV
+(share bench, rows share_time and share_offset).
 
 Performance
 -----------

@@ -183,8 +183,9 @@ Whole converter
   near ground, and again at 2070 ns with vntol 1e-4 and abstol 1e-10 added. chgtol 3e-14
   ran to its end with 36% fewer points, about 20 CPU minutes, with every code exact. Run
   at ss and ff as well, it gave the same codes and figures within 0.001 LSB with about 37%
-  fewer points, so the configuration now takes it, with a margin of about three to the
-  stop.
+  fewer points, so the configuration took it, with a margin of about three to the
+  stop. On the hand-placed core it stopped too, and every bench is back at chgtol 1e-14
+  (Core redesign and hand placement).
   vntol 1e-4 with abstol 1e-10 saved about 6% of the iterations, and the maximum step,
   print step and output settings about 1%.
 - **Residue at the fast corner.** The array's own MSB settles within 0.016 LSB 1.5 ns after
@@ -362,9 +363,29 @@ ones from runs on the drawn core, as named.
   decision at ss took 3.21 ns on the schematic and 4.3 ns on the first hand-placed
   drawing, against the 4 ns row. Of the 4.3 ns, the first-stage drains took 2.1 ns to
   reach the latch's inputs, with about 9 fF of drawn wiring beside 7.5 fF of integration
-  capacitor and the latch's input gates. The tail is now five times the diode (2.75 ns
+  capacitor and the latch's input gates. The tail was made five times the diode (2.75 ns
   on the schematic), which costs about 4 uW at tt. Halving the latch's input devices
   gained only 0.06 ns more and was not taken.
+- **Bit cycle 8.01 ns at ss on the facing-row drawing.** With the tail five times its
+  diode the last decisions of a conversion took 2.9 to 3.0 ns at ss, and the longest bit
+  cycle read 8.013 ns against 8 (convert at ss, extracted core). Six times the diode took
+  the decision bench's lsb decision at ss from 2.92 to 2.57 ns and the current ratio from
+  0.899 to 0.889, and the bit cycle to 7.64 ns (convert at ss, extracted core), for about
+  4 uW more at tt.
+- **Slow wake with decoupling on vtail.** A 120 fF cap_cmim from vtail to vref, beside the
+  tail, and a 40 um pull-up in the bias's start-up, left the bias settling in 163.7 ns at
+  ss against the 150 ns that the shortest wake leaves (startup bench, extracted core). The
+  capacitor alone cost 27 ns. It is gone, since the tail's own gate, mostly to vref,
+  decouples vtail, and the pull-up is 10 um long (about 0.8 uA while the bias runs), so
+  the start-up kick is stronger. The bias now settles in 90.5 ns at ss, 98.2 ns with the
+  tail six times its diode.
+- **Convert stopped on the drawn core at chgtol 3e-14.** With the hand-placed core
+  extracted, the convert deck stopped with 'timestep too small, trouble with node vref' at
+  772 ns at tt and 891 ns at ss, and, with the decoupling capacitor removed, at 1683 ns at
+  tt; the schematic core had run to its end at every corner with that tolerance. At
+  chgtol 1e-14, ngspice's default, it ran to its end at tt, ss and ff with every code
+  exact, in about 13 CPU minutes a corner with the model runs, so every bench now takes
+  chgtol 1e-14 (README, CPU time).
 - **Rows stacked with long risers.** The first hand-placed drawing put each device group
   in its own row and joined the rows with Metal3 risers that ran side by side through the
   middle of the stack, next to the clk riser. The signal nodes carried 9 to 12 fF, the hold

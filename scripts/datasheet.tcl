@@ -8,7 +8,8 @@ namespace eval datasheet {
         double_event {transistors, extracted core} array {schematic array, extracted core as load}
         sampler {schematic} noise {extracted core} offset {extracted core} startup {extracted core}
         decision {extracted core} model {model} logic {Icarus, kit cell delays}
-        flow {routed SAR control}
+        flow {routed SAR control} share {extracted core, two comparators}
+        wiring {extracted core}
     }
 }
 

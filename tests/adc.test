@@ -175,12 +175,28 @@ test meter-supplies-none {an instance without a supply pin fails} -body {
     adc::meter_supplies [list ".subckt top a vdd" "x1 a vss one" ".ends"] {x1}
 } -returnCodes error -result {instance x1 has no vdd or vref pin to meter}
 
-test meter-deck {the command deck meters the named instances} -body {
+test meter-deck {the command deck meters the named instances, saves their currents and measures them} -body {
     set folder [makeDirectory command_deck]
     set top [makeFile ".include block.spice\n.subckt top a vdd\nx1 a vdd block\n.ends\n" top.spice $folder]
-    set bench [makeFile "title\n.include ../ip/top.spice\n.end\n" bench.sp $folder]
-    lrange [split [adc::command_deck $bench $top /h/header.spice /n/cells.spice {x1}] \n] 3 6
-} -result {{.subckt top a vdd} {x1 a vdd_x1 block} {vmeter_x1_vdd vdd vdd_x1 0} .ends}
+    set bench [makeFile "title\n.include ../ip/top.spice\n.control\nsave v(a)\ntran 1n 10n\n.endc\n.end\n" \
+                   bench.sp $folder]
+    set lines [split [adc::command_deck $bench $top /h/header.spice /n/cells.spice {x1}] \n]
+    list [lrange $lines 3 6] [lrange $lines 9 13]
+} -result [list {{.subckt top a vdd} {x1 a vdd_x1 block} {vmeter_x1_vdd vdd vdd_x1 0} .ends} \
+               [list {save v(a)} {save v.xadc.vmeter_x1_vdd#branch} {tran 1n 10n} \
+                    ".include [file join [file dirname [file dirname [file normalize [info script]]]] benches power_measure.inc]" \
+                    .endc]]
+
+test meter-control-no-tran {a metered deck without a transient fails} -body {
+    adc::meter_control [list ".control" "op" ".endc"] {x1}
+} -returnCodes error -match glob -result {*no tran line*}
+
+test deck-plain {without meters the deck keeps its own lines} -body {
+    set folder [makeDirectory command_deck]
+    set top [makeFile ".subckt top a vdd\nx1 a vdd block\n.ends\n" top.spice $folder]
+    set bench [makeFile "title\n.include ../ip/top.spice\n.control\ntran 1n 10n\n.endc\n.end\n" bench.sp $folder]
+    adc::command_deck $bench $top /h/header.spice /n/cells.spice
+} -result "title\n.include /h/header.spice\n.include /n/cells.spice\n.subckt top a vdd\nx1 a vdd block\n.ends\n\n.control\ntran 1n 10n\n.endc\n.end\n"
 
 test deck-missing {a missing bench fails} -body {
     adc::command_deck /nonexistent/bench.sp /nonexistent/top.spice h n

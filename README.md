@@ -7,8 +7,10 @@ monotonically against a 1.2 V reference, decides with a PMOS-input double-tail c
 whose first stage runs from that reference and whose tail is set by an rppd constant-gm
 bias, and is sequenced by asynchronous SAR control on sg13g2_stdcell. A power-down pin
 stops every static current, and the first conversion started after its release is valid.
-The comparator with its bias (tolsar_core) is drawn, and every simulation of it, alone or
-in the converter, runs on its extracted layout.
+The comparator with its bias (tolsar_core) is drawn by hand placement, and every
+simulation of it, alone or in the converter, runs on its extracted layout. The bias
+hands the comparator a current and has a second leg and power-down input for the
+comparator of a second channel.
 
 ```
             vref ──────────┬──────────────────────────────────┐
@@ -93,6 +95,11 @@ Every test, then `signoff run` on each configuration in signoff/ (the command CI
 
     make test
 
+Outside CI, the convert bench at tt with each block's supply pins metered, for the power
+by block (its meters cost CPU time, so CI's convert runs without them), in build/power:
+
+    make power
+
 Outside CI, each block's shortest bench and the whole converter at the crossings of the
 specification's ranges, written to doc/crossings.rst:
 
@@ -107,45 +114,47 @@ build/convert_C`):
     make records
     make plots
 
-The core's layout, written by Magic to build/layout/tolsar_core.gds (`make test` makes it
-too), and, outside CI, its picture doc/tolsar_core_layout.png:
+The core's layout, written by Magic to build/layout/tolsar_core.gds, and its extraction
+with the input well's junction added, build/extracted/tolsar_core_well.spice, which every
+simulating target makes first; outside CI, the layout's picture
+doc/tolsar_core_layout.png:
 
     make layout
+    make extracted
     make layout-picture
 
 ## Core layout
 
 ![tolsar_core layout](doc/tolsar_core_layout.png)
 
-scripts/layout.tcl draws tolsar_core from the kit's Magic device generators in rows, one
-well a row, each inside its own guard ring. The rows that hold both sides of the
-comparator are mirror images about a centre line, with every device east of it flipped.
-The input pair (1.5 um by 0.35 um a unit) is a cross quad over two rows that share one
-n-well tied to the common source, with a dummy at each end of each row. The latch's input
-pair is a cross quad too, and the latch's cross-coupled pair is interdigitated between
-dummies. The two 2 by 2 um integration capacitors lie side by side over the centre line,
-each with its bottom plate on the other side's input spine, and the 60 um rppd stands
-beside the rows. Pins rise on Metal2 into a channel of Metal3
-tracks above each row, and nets leave their channel on Metal4 spines near the centre
-line, where every port is labelled. Metal5 and TopMetal1 serve only the capacitors.
+scripts/layout.tcl draws tolsar_core by placing each device from the kit's Magic device
+generators and drawing each wire; it reads every width, length and finger count from the
+schematic. The comparator's rows are mirror images about a centre line, each inside its
+own guard ring: from the south the clock and tail row, the input pair as a cross quad
+over two rows in one n-well tied to the common source, with a dummy at each end of each
+row, the latch's input pair and its resets, the cross-coupled pair with the output NMOS,
+and the PMOS of the latch and output stage. The latch's two NMOS rows face each other
+across the hold nodes, and the cross-coupled row faces the PMOS row with its gates, so
+that each latch and fallen node crosses the centre line once. Straps are Metal2 and run
+east-west, risers Metal3 and run north-south, and a grounded strap runs between the two
+nets of each pair. clk and reset reach both sides from the centre line. The two 7.5 fF
+integration capacitors lie over the input pair's upper row. The bias's two rows and its
+60 um rppd lie below the comparator. Metal5 and TopMetal1 serve only the capacitors.
 
-The drawing is 6,263 um2. signoff/tolsar_core.toml checks it: zero errors in the kit's
-KLayout DRC deck, an LVS match against ip/tolsar_core.spice (48 devices, 9 ports), a
-capacitance-only extraction, and the mid-scale MSB decision of the core alone at the slow
-corner. Its planted fault moves the first input row's n-well to vref, which LVS must
-catch. Magic leaves the rppd's EXTBlock layer out of the GDS, so the script adds that
-rectangle to the written file (scripts/gds.tcl).
-
-The drawn wiring adds 12 to 24 fF to each inner node of the comparator, against the 1 fF
-that the schematic once estimated. The tail is therefore 24 times the bias reference, the
-latch pair and the output stage's PMOS devices twice as wide as in the first cut, and the
-integration capacitors 2 by 2 um. The bias lost its decoupling device, whose part the
-larger tail gate now takes, and its pull-up is 20 um long instead of 40. The tail has no
-clock switch and the integration capacitors return to the opposite inputs, so that the
-comparator's start no longer kicks the lower top plate (doc/departures.rst). Every device
-drawn in fingers carries its ng in the schematic, since the layout's matched fingers set
-a reference about a third lower than one wide device did (doc/failures.rst, Core
-layout).
+The drawing is 4,016 um2 (tolsar_core.area_um2). signoff/tolsar_core.toml checks it: zero
+errors in the kit's KLayout DRC deck, an LVS match against ip/tolsar_core.spice (58
+devices, 11 ports), a capacitance-only extraction, the wiring bench, and the mid-scale
+MSB decision of the core alone at the slow corner. The wiring bench sums the extracted
+capacitance of each inner node: the worst signal node, latchp, carries 7.18 fF of wiring
+against the 5 fF row (open, signoff/pending), the first-stage drains 6.7 fF, and the two
+sides of every pair differ by at most 0.21% (figures of the run named under Results).
+Magic's extraction rules for this kit hold no n-well capacitance, so `make extracted`
+adds the input pair's well junction, about 26 fF from its drawn area and perimeter and
+the kit's junction data, to common (scripts/well.tcl); this too stands in
+signoff/pending. Its planted fault moves the first input row's n-well to vref, which LVS
+must catch. Magic leaves the rppd's EXTBlock layer out of the GDS, so the script adds that
+rectangle to the written file (scripts/gds.tcl). The script is about 1,050 lines, most
+of them the wiring of each net.
 
 ## Tools
 
@@ -161,33 +170,23 @@ everything that failed is listed in signoff/pending, which CI prints.
 
 ## CPU time
 
-Single-thread CPU time of one run at the typical corner, from `signoff sim` runs. The
-noise, startup and decision figures were taken on the extracted core with the other
-cores busy, which makes them up to 1.8 times those of an idle machine. The convert,
-model and sine figures were taken with chgtol 3e-14 on a machine loaded with six to ten
-other runs, where wall time and CPU time agree within a few percent.
+Single-thread CPU time (user time) of one run at the typical corner from `signoff sim`,
+on the 8-core machine. The convert and sine figures come from runs of the present
+circuit, taken while four to ten other simulations ran beside them; the block benches'
+figures from the clean-clone CI run named under Results, where up to eight ran at once.
+Every bench takes the tolerances of the configuration's [spice] options: gear, reltol
+1e-4, chgtol 1e-14, KLU and a 1 Tohm shunt.
 
-| Bench | CPU time |
-|---|---|
-| sampler | 27 s |
-| noise | 11 s |
-| startup | 29 s |
-| offset | 17 s a sample, 16 samples a corner |
-| decision | 99 s |
-| array | 31 s |
-| double_event | 100 s |
-| convert | about 24 minutes of transistor run and 2.5 minutes of model runs a corner |
-| sine | 47 minutes (user time of the whole run at tt) |
-| model | 2.1 to 2.3 minutes a corner |
-| logic | 29 s for its three Liberty corners |
-| flow | 2.4 minutes |
+| Bench | CPU time | Budget |
+|---|---|---|
+| convert | 13.0 minutes at ff, 14.6 at ss, of which about 1 minute is the model's block runs and conversions | 20 a corner, 25 with the model |
+| sine | 25.4 minutes (49.04 dB) | 40 |
+| model | about 1 minute a corner | 5 |
+| sampler, array, noise, startup, decision, share, double_event, offset, logic, flow | see Results | |
 
-A conversion costs about 60 CPU seconds: about 1500 time points of about 3.9 Newton
-iterations each, at 9.6 ms an iteration for the converter's 830 MOS, 700 of them in the
-logic. convert and sine therefore still miss the budgets of 25 (with the model) and 40
-CPU minutes; this stands in signoff/pending. The whole of `make test` took 179 CPU
-minutes in the clean-clone run, inside its budget of 180, and CI 52 minutes on 8 cores,
-with sine on its critical path.
+The convert deck simulates 2.8 us: power-down, a wake and 16 conversions. Its transistor
+run of about 12 CPU minutes makes about 45 CPU seconds a conversion, for the 894 MOS
+instances of the converter with its extracted core (102 in the core, 700 in the logic).
 
 ## Layout of the repository
 
@@ -195,9 +194,9 @@ with sine on its critical path.
 |---|---|
 | ip/ | one SPICE subcircuit a block and the top level tolsar.spice |
 | rtl/ | the SAR control in SystemVerilog, and under rtl/model the real-number model of the sampler, array and comparator |
-| scripts/ | synthesis (Yosys Tcl), the netlist writer, the SDF writer, the crossings table, the core's layout (Magic Tcl), a GDS reader and the layout picture, the model's block runs and bench, the spectrum, the stock-flow run |
+| scripts/ | synthesis (Yosys Tcl), the netlist writer, the SDF writer, the crossings table, the core's layout (Magic Tcl), the input well's junction for the extraction, a GDS reader and the layout picture, the model's block runs and bench, the spectrum, the stock-flow run, the datasheet's row table |
 | benches/ | ngspice decks, their shared includes and their Tcl measurement code; benches/model holds the model's block decks, benches/logic the SAR control's Icarus testbench and its runner |
 | flow/ | the stock OpenROAD flow's configuration and SDC for the SAR control |
 | tests/ | Tcl tests of the measurement code, known-answer decks, planted faults |
-| signoff/ | the converter's and the drawn core's configurations, the locked limits and corners, the crossing corners and the pending list |
+| signoff/ | the converter's and the drawn core's configurations, the locked limits and corners, the crossing corners, the configuration of Magic's own extraction (signoff/extract) and the pending list |
 | doc/ | design review, design failures, departures from the plan, crossings, the layout picture |
