@@ -15,7 +15,7 @@ Key figures
 
 Figures are the worst of the typical (1.20 V, 25 C), slow (1.08 V, -40 C, worst-case
 passives) and fast (1.32 V, 125 C, best-case passives) corners unless a corner is named,
-from the clean-clone CI run of revision 949a07c.
+from the clean-clone CI run named in the Performance section.
 The Source column says whether a figure comes from transistor simulation with the core
 (comparator and bias) as its extracted layout, or from the real-number model.
 
@@ -72,49 +72,55 @@ The Source column says whether a figure comes from transistor simulation with th
      - transistors
    * - SNDR, -1 dBFS near Nyquist
      - 48.64 (ff)
-     - 48.75
+     - 48.67
      -
      - dB
      - model
+   * - SNDR, -1 dBFS near Nyquist, at tt
+     -
+     - 49.04
+     -
+     - dB
+     - transistors
    * - SFDR, -1 dBFS near Nyquist
-     - 66.36 (ff)
-     - 67.06
+     - 65.1 (ss)
+     - 65.98
      -
      - dB
      - model
    * - Power at 10 MS/s (vdd and vref)
-     - 171 (ss)
-     - 207
-     - 276 (ff)
+     - 138.8 (ss)
+     - 159.1
+     - 212.7 (ff)
      - uW
      - transistors
    * - Power-down current, fast corner, 125 C
      -
      -
-     - 3.42
+     - 3.44
      - uA
      - transistors
    * - Conversion time, sampling edge to eoc
-     - 32.6 (ff)
-     - 41.0
-     - 61.0 (ss)
+     - 31.2 (ff)
+     - 39.6
+     - 56.4 (ss)
      - ns
      - transistors
    * - Wake time, pd falling to the first code
      -
-     - 292
-     - 312 (ss)
+     - 291
+     - 308 (ss)
      - ns
      - transistors
    * - Comparator input-referred noise (estimate from .noise)
      -
-     - 0.38
-     - 0.64
+     - 0.33
+     - 0.50
      - mV rms
      - extracted core
    * - Area of the drawn core (comparator and bias)
      -
-     - 6263
+     - 4016
      -
      - um2
      - layout
@@ -169,16 +175,16 @@ Timing
      - 1 ns (an input step then costs under 0.1 LSB, sampler_hold)
      - transistors, sampler bench
    * - Tracking time
-     - the clk period less the conversion, at least 37 ns at the slow corner
+     - the clk period less the conversion, at least 43 ns at the slow corner
      - transistors
    * - eoc setup after the last dout change
      - at least 0.96 ns (ff)
      - transistors
    * - dout hold after eoc falls
-     - dout holds its code until the next code is latched, at least 33 ns later
+     - dout holds its code until the next code is latched, at least 31 ns later
      - transistors
    * - Wake, pd falling to the first code
-     - at most 312 ns at the slow corner, with the worst phase of pd against clk
+     - at most 308 ns at the slow corner, with the worst phase of pd against clk
      - transistors
 
 A conversion starts at the rising clk edge, which opens the sampling switches. The
@@ -198,7 +204,7 @@ in reset with dout at 0 and eoc low, and the sampler is open with its boost capa
 on their charge phase, so nothing leaks away during a long power-down and the input may
 move freely. The release of pd is synchronised to a falling clk edge, where tracking
 starts. The first sample is taken on the rising edge one clk period later, after the
-bias has settled (at most 76 ns after pd falls, against the 150 ns that the shortest
+bias has settled (at most 98 ns after pd falls, against the 150 ns that the shortest
 wait leaves). The first conversion after the release is valid at every corner
 (wake_error 0 LSB).
 
@@ -267,4 +273,4 @@ core, as the model takes them.
 
 .. image:: tolsar_core_layout.png
 
-The drawn core (comparator and bias), 6,263 um2.
+The drawn core (comparator and bias), 4,016 um2.

@@ -58,6 +58,14 @@ Sampler
   from vdd to the boost top plate (the boost collapsed to 0.49 to 0.69 V), and a slow XMP5
   as a power-on hold (it follows the 10 us ramp and broke normal sampling). One hold
   recovers it, so every later sample is right. Holding pd high during power-up avoids it.
+- **Slow settling of the floating domain after a power-up with pd high.** At ss, 1.08 V,
+  -40 C with best-case passives (a crossing corner), the floating domain's latch sat
+  undecided for about 85 ns after the 10 ns supply ramp, with the switch gate near 0.57 V
+  and the boost top plate charging slowly, before it flipped and the gate fell to 3 mV.
+  ngspice stopped at 94.7 ns, just after the flip, with 'timestep too small' on the
+  isolated well's diode, so convert gives no figure at that corner (doc/crossings.rst).
+  The same power-up settling stands behind the first sample after a power-up; a defined
+  power-up state of that latch is left for the sampler's repairs (signoff/pending).
 - **Stress at ff.** Control-node overshoot of 1 to 50 mV on the vdd-domain inverters reads
   1.372 V against the 1.32 V row. A wider XMN2 with 20 fF on release gave 1.369 V and broke
   the 0.5 ns hold case, and the first inverter alone overshoots to 1.332 V from a 150 ps
@@ -386,6 +394,11 @@ ones from runs on the drawn core, as named.
   chgtol 1e-14, ngspice's default, it ran to its end at tt, ss and ff with every code
   exact, in about 13 CPU minutes a corner with the model runs, so every bench now takes
   chgtol 1e-14 (README, CPU time).
+- **Metered supplies slowed the convert run.** With a 0 V source in each block's supply
+  pins, for the power by block, convert at tt had not ended after 45 minutes, where the
+  same circuit without them took 13.7 CPU minutes; with the supply's extra breakpoints as
+  well it had taken 21.7 CPU minutes when it was stopped. The meters are now taken only
+  by the power run outside CI (make power).
 - **Rows stacked with long risers.** The first hand-placed drawing put each device group
   in its own row and joined the rows with Metal3 risers that ran side by side through the
   middle of the stack, next to the clk riser. The signal nodes carried 9 to 12 fF, the hold
@@ -401,6 +414,12 @@ ones from runs on the drawn core, as named.
   the latch nodes stay above the 5 fF row. A shared gate band for the cross-coupled and
   PMOS rows, without the ring edges between them, was estimated to give about 6 fF and
   was not drawn.
+- **Start-up fault no longer built.** The planted start-up fault removed the start device
+  from the schematic and from the bias row of the layout script. In the hand-placed
+  drawing the shorter row moved the bias's riser field, and vbn's riser clashed with pd's,
+  so the script refused to draw and the fault read as a failed build, not a catch. The
+  fault now moves the device's drain onto its own source in the schematic, which the
+  script follows without moving anything, and start_ua falls to about 3e-5 uA at tt.
 - **Metal below minimum area.** Short column extensions on the narrow devices came to
   0.0897 um2 against 0.09 (M1.d), and a minimum strap centred off the 5 nm grid rounded
   down to 0.143 um2 (M2.d) after the tail grew to ten fingers. Extensions are now at least

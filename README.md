@@ -59,31 +59,51 @@ over its equivalent noise bandwidth, since ngspice has no periodic noise analysi
 devices are silent in a transient.
 
 Every code of the 16 DC inputs is exact on transistors at tt, ss and ff, the first
-conversion after a wake too, and the model's codes agree with them within 1 LSB (0, 0
-and 1 LSB at tt, ss and ff). The model gives 48.6 to 48.8 dB SNDR and at least 66.4 dB
-SFDR at -1 dBFS near Nyquist at every corner, DNL and INL within 0.17 LSB, and 50 of 50
-mismatch draws a corner pass. The logic bench finds no failure and no unknown output after
+conversion after a wake too, and the model's codes agree with them exactly at all three
+corners. A -1 dBFS sine near Nyquist gives 49.04 dB SNDR on transistors at tt, and the
+model gives 48.64 to 48.84 dB SNDR and at least 65.1 dB SFDR at every corner. A
+conversion takes 39.6 ns at tt and 56.4 ns at ss, with bit cycles of at most 7.64 ns at
+ss, and a wake from power-down 308 ns at most. The converter draws 159.1 uW at tt (77.6
+uW from vdd, 81.4 uW from vref), 138.8 uW at ss and 212.7 uW at ff, and 3.44 uA in
+power-down at ff and 125 C. The logic bench finds no failure and no unknown output after
 reset, and the routed SAR control has 0.14 ns of setup and 0.13 ns of hold slack with no
-routing violation. The long records on the model (linearity, spectra, mismatch yield) are
-in doc/records.rst, and the rows at the crossings of the specification's ranges in
-doc/crossings.rst.
+routing violation.
 
-The clean-clone run of `.ci/run` (`make test`) on revision 949a07c, with an empty HOME,
-took 52 minutes on 8 cores (with other work at the lowest priority beside it) and 179
-CPU minutes, and exited 0: SIGNOFF OPEN for signoff/tolsar.toml, where the three rows
-that failed (stress, bit_cycle, sampler_powerup_first) stand in signoff/pending, and
-SIGNOFF PASS for signoff/tolsar_core.toml. All four planted faults were caught, and the
-174 Tcl tests passed. The datasheet's row table comes from that run.
+The comparator decides a mid-scale 1 mV input in at most 2.83 ns (ss), a 2 mV input at
+0.05 V common mode in at most 2.57 ns, and a 1 mV input at 0.7 V common mode in at most
+4.75 ns, against the 18 ns MSB slot. Its first stage's current at 0.6 V common mode is
+0.889 to 0.985 of that at 0.1 V. With no mismatch its offset is at most 0.238 mV (ff, 0.1
+V common mode). Over fixed-seed mismatch samples the worst offset shift of 16 is 0.99 mV
+(ff) against 4.7, and the mean plus and minus three sigma of the signed shift over 30
+samples is within the figures of the datasheet's row table; a second seed (`signoff sim
+signoff/tolsar.toml offset --samples 30 --seed 2`) gave -0.45 to 0.42 mV at tt, -0.32
+to 0.30 mV at ss and -1.48 to 1.32 mV at ff. Its noise, an estimate, is at most 0.50 mV
+rms (ff). With a second comparator on its bias clocked every 8 ns or powered down, one
+channel's decision time moves by at most 0.034% and its offset by less than the search's
+12 uV step, and it decides with the other channel down. The bias starts with at least
+2.7 uA and settles within 98 ns (ss), and the core draws 0.22 uA in power-down at ff.
 
-These rows are still open, each in signoff/pending with its best figure, as are the
-CPU budget of convert and sine (see CPU time) and the misses at the crossings, where
-array_residue also reads 0.1085 LSB at ff_hot_low:
+The long records on the model (linearity, spectra, mismatch yield) are in
+doc/records.rst, and the rows at the crossings of the specification's ranges in
+doc/crossings.rst, each with the revision that it ran on.
 
-| Row | Limit | Best figure | Reason |
+@@CIRUN@@
+
+These rows and items are still open, each in signoff/pending with its best figure:
+
+| Row or item | Limit | Best figure | Reason |
 |---|---|---|---|
 | stress (project) | 1.32 V | 1.372 V at ff | control-node overshoot of the sampler's vdd-domain inverters; three attempts |
-| bit_cycle (project) | 8 ns | 8.12 ns at ss | about 5.9 ns of each cycle is the logic's capture and its delay for the array; four attempts |
 | sampler_powerup_first (project) | 0.1 LSB | 4.2 LSB at ff, 85 at ss | after a power-up with pd low the first hold charges the boost capacitor; pd must be held high while the supplies ramp |
+| inner_wiring (project, core) | 5 fF | 7.18 fF on latchp | the drawn wiring of the latch nodes and first-stage drains; three attempts |
+| well_capacitance | | | tool: Magic's extraction for this kit has no n-well capacitance; a capacitor from the drawn well stands in |
+| crossings | | | the misses at the crossings of the specification's ranges (doc/crossings.rst) |
+| review F4, F6, F7, F8 | | | findings of the design review not built yet |
+
+Power by supply and block, from `make power` (the convert bench at tt with each block's
+supply pins metered, @@POWERRUN@@):
+
+@@POWERTABLE@@
 
 ## Set-up
 
