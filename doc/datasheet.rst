@@ -244,6 +244,11 @@ reason.
 
 .. include:: datasheet_rows.rst
 
+The drawn core's own rows: its wiring from the extracted netlist, and its MSB decision
+alone at the slow corner.
+
+.. include:: datasheet_core_rows.rst
+
 Curves
 ------
 

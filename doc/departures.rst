@@ -15,12 +15,16 @@ Each was made for a reason found in simulation of the schematic or in a review.
   the latch late with little first-stage gain left, so the latch takes NMOS inputs in
   series with the cross-coupled NMOS, with a clocked footer. Both outputs are low in reset.
 - **Bias domain.** The constant-gm reference runs wholly from vref, beside the first stage
-  that it feeds, so the vdd port of tolsar_bias is unused.
-- **Tail current.** The tail mirrors 24 times a 2.8 uA reference (about 66 uA at tt) and
-  has no clock switch. In reset its current runs through the pair into the drain resets,
-  so the pair's channel stays in place when the comparator starts, and the start no
-  longer kicks the lower top plate. It costs about 56 uW from vref while the converter is
-  awake, and pd still stops it.
+  that it feeds, so the vdd port of tolsar_bias is unused. It hands each comparator a
+  current, through a leg of its own (ibias, and ishare for a second channel's
+  comparator), into a diode beside that comparator's tail, rather than a gate voltage,
+  and it stops only when pd and pdshare are both high.
+- **Tail current.** The tail is six times the comparator's local diode, which takes the
+  bias's leg of about 3 uA at tt, and it is 1 um long so that its current holds with
+  0.1 V across it at 0.6 V common mode. It has no clock switch. In reset its current
+  runs through the pair into the drain resets, so the pair's channel stays in place when
+  the comparator starts, and the start no longer kicks the lower top plate. pd still
+  stops it.
 - **Integration capacitors.** Each first-stage drain carries a 2 by 2 um cap_cmim that
   returns to the other side's input instead of ground. A top plate is as good as ground
   for the integration, and a rising drain then lifts the opposite top plate about as much

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require csv
 
 namespace eval datasheet {
     variable corners {tt ss ff}
@@ -74,21 +75,35 @@ proc datasheet::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+        if {[catch {csv::split $line} fields]
+            || [llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
             error "$path line $number is garbled: $line"
         }
         lassign $fields row where value
-        set corner [lindex [split $where] 0]
+        if {![regexp {^([^ ,]+)} $where -> corner]} {
+            error "$path line $number names no corner: $line"
+        }
         dict lappend values $row,$corner $value
     }
     return $values
 }
 
-# The worst of a row's values at one corner: the highest against a max, the lowest against a min.
+# The worst of a row's values at one corner: the highest against a max, the lowest against a
+# min, and against both the one nearest its bound.
 proc datasheet::worst {spec values} {
     if {[llength $values] == 0} {
         error "no values for [dict get $spec name]"
+    }
+    if {[dict exists $spec max] && [dict exists $spec min]} {
+        set max [dict get $spec max]
+        set min [dict get $spec min]
+        set worst [lindex $values 0]
+        foreach value $values {
+            if {min($max - $value, $value - $min) < min($max - $worst, $worst - $min)} {
+                set worst $value
+            }
+        }
+        return $worst
     }
     if {[dict exists $spec max]} {
         return [tcl::mathfunc::max {*}$values]

@@ -19,7 +19,19 @@ test worst-min {the lowest value against a min, in either order} -body {
     list [datasheet::worst $spec {46 49}] [datasheet::worst $spec {49 46}]
 } -result {46 46}
 
+test worst-both {the value nearest its bound against both, in either order} -body {
+    set spec {name c figure offset.c min -4.7 max 4.7}
+    list [datasheet::worst $spec {-0.5 0.43}] [datasheet::worst $spec {0.43 -0.5}] \
+        [datasheet::worst {name d figure decision.d min 0.85 max 1.15} {0.9 1.12}]
+} -result {-0.5 -0.5 1.12}
+
 # VALUES
+test values-quoted {a quoted place with a comma, as signoff writes a statistic's} -body {
+    set values [datasheet::read_values [csv {{offset_shift_spread,"tt, 3sigma of 30 samples",-0.5,mV,configured}
+        {offset_shift_spread,"tt, 3sigma of 30 samples",0.43,mV,configured}}]]
+    dict get $values offset_shift_spread,tt
+} -result {-0.5 0.43}
+
 test values-samples {samples of a corner gather under the corner} -body {
     set values [datasheet::read_values [csv {{offset_shift,tt sample 1,0.4,mV,configured}
         {offset_shift,tt sample 2,2.8,mV,configured} {offset_shift,ss sample 1,1.1,mV,configured}}]]

@@ -45,7 +45,8 @@ bottom plate on the higher side from vref to ground. The release of pd is synchr
 a falling clk edge, where tracking starts, and the first sample is taken on the first
 rising edge one clk period later, so no sample is ever taken on a settling bias. Rising
 edges that arrive during a conversion are ignored. After a power-up with pd low the first
-sample can be wrong (see Open items), so pd should be held high while the supplies ramp.
+sample can be wrong (sampler_powerup_first, open), so pd should be held high while the
+supplies ramp.
 
 ## Results
 
@@ -75,7 +76,8 @@ The comparator decides a mid-scale 1 mV input in at most 2.83 ns (ss), a 2 mV in
 0.889 to 0.985 of that at 0.1 V. With no mismatch its offset is at most 0.238 mV (ff, 0.1
 V common mode). Over fixed-seed mismatch samples the worst offset shift of 16 is 0.99 mV
 (ff) against 4.7, and the mean plus and minus three sigma of the signed shift over 30
-samples is within the figures of the datasheet's row table; a second seed (`signoff sim
+samples spans -0.50 to 0.43 mV at tt, -0.37 to 0.31 mV at ss and -1.42 to 1.24 mV at ff
+against +-4.7 mV (seed 1, the CI run); a second seed (`signoff sim
 signoff/tolsar.toml offset --samples 30 --seed 2`) gave -0.45 to 0.42 mV at tt, -0.32
 to 0.30 mV at ss and -1.48 to 1.32 mV at ff. Its noise, an estimate, is at most 0.50 mV
 rms (ff). With a second comparator on its bias clocked every 8 ns or powered down, one
@@ -87,7 +89,14 @@ The long records on the model (linearity, spectra, mismatch yield) are in
 doc/records.rst, and the rows at the crossings of the specification's ranges in
 doc/crossings.rst, each with the revision that it ran on.
 
-@@CIRUN@@
+The clean-clone run of `.ci/run` (`make test`) on revision 2497a33, with an empty HOME,
+took 29 minutes on 8 cores with nothing else running and 129 CPU minutes (user and
+system time of the whole run), and exited 0: SIGNOFF OPEN for signoff/tolsar.toml, where
+the two rows that failed (stress, sampler_powerup_first) stand in signoff/pending, and
+SIGNOFF OPEN for signoff/tolsar_core.toml, where inner_wiring does. DRC, LVS and the
+extraction of the core passed, all four planted faults were caught, and the 215 Tcl tests
+passed (217 since, with two tests of the datasheet's table writer added after the run).
+The datasheet's row tables come from that run.
 
 These rows and items are still open, each in signoff/pending with its best figure:
 
@@ -190,22 +199,33 @@ everything that failed is listed in signoff/pending, which CI prints.
 
 ## CPU time
 
-Single-thread CPU time (user time) of one run at the typical corner from `signoff sim`,
-on the 8-core machine. The convert and sine figures come from runs of the present
-circuit, taken while four to ten other simulations ran beside them; the block benches'
-figures from the clean-clone CI run named under Results, where up to eight ran at once.
+Time of one run at the typical corner in the clean-clone CI run named under Results,
+from its run folders (first file written to last), where at most eight single-thread
+runs shared the 8 cores, so that each run's time is its CPU time within a few percent.
 Every bench takes the tolerances of the configuration's [spice] options: gear, reltol
 1e-4, chgtol 1e-14, KLU and a 1 Tohm shunt.
 
-| Bench | CPU time | Budget |
+| Bench | Time a run | Budget |
 |---|---|---|
-| convert | 13.0 minutes at ff, 14.6 at ss, of which about 1 minute is the model's block runs and conversions | 20 a corner, 25 with the model |
-| sine | 25.4 minutes (49.04 dB) | 40 |
-| model | about 1 minute a corner | 5 |
-| sampler, array, noise, startup, decision, share, double_event, offset, logic, flow | see Results | |
+| convert | 14.7 minutes at tt (15.6 at ss, 14.1 at ff), with the model's block runs and conversions | 20 a corner, 25 with the model |
+| sine | 25.6 minutes | 40 |
+| model | 78 s | 5 minutes |
+| sampler | 16 s | |
+| array | 21 s | |
+| noise | 7 s | |
+| startup | 22 s | |
+| offset | 20 s a sample; 30 samples a corner | |
+| decision | 88 s | |
+| share | 109 s | |
+| double_event | 52 s | |
+| logic | 13 s for its three Liberty corners | |
+| flow | 71 s | |
+| the whole of make test | 129 CPU minutes, 29 minutes on 8 cores | 180 CPU minutes |
+
+The metered run of `make power` costs more (see Results).
 
 The convert deck simulates 2.8 us: power-down, a wake and 16 conversions. Its transistor
-run of about 12 CPU minutes makes about 45 CPU seconds a conversion, for the 894 MOS
+run of about 13 CPU minutes makes about 50 CPU seconds a conversion, for the 894 MOS
 instances of the converter with its extracted core (102 in the core, 700 in the logic).
 
 ## Layout of the repository
