@@ -2,8 +2,8 @@ Crossings
 =========
 
 The rows of each block's shortest bench and of the whole converter at the crossings
-of the specification's ranges, from `make crossings` on revision 055e017
-(2026-12-21), with the core as its extracted
+of the specification's ranges, from `make crossings` on revision 2497a33
+(2026-12-22), with the core as its extracted
 layout and the sampler, array and logic as schematics. The corners are defined in
 signoff/crossings/crossings.toml. This file is written by scripts/crossings.tcl.
 A blank cell is a row that its bench does not print at that corner or a run that failed.
@@ -20,95 +20,116 @@ A blank cell is a row that its bench does not print at that corner or a run that
      - ff_passives_worst
    * - sampler_ron
      - ohm
-     - 124.2
-     - 136.3
-     - 79.65
-     - 123.5
-     - 106.4
+     - 124.5
+     - 136.5
+     - 79.74
+     - 124
+     - 106.5
    * - sampler_hold
      - LSB
      - 0
      - 0.01205
      - 0
-     - 0
-     - 0.01003
+     - 0.0001067
+     - 0.009813
    * - sampler_powerup
      - LSB
      - 0.00096
      - 0.00032
      - 0.0005333
-     - 0.001387
+     - 0.00128
      - 0
    * - sampler_powerup_first
      - LSB
      - 84.81
      - 26.4
-     - 62.92
+     - 62.93
      - 83.43
-     - 4.92
+     - 4.921
    * - sampler_stress_bulk
      - V
-     - 1.213
+     - 1.214
      - 1.216
-     - 1.413
-     - 1.24
-     - 1.373
+     - 1.414
+     - 1.248
+     - 1.372
    * - array_settle
      - ns
-     - 1.572
-     - 1.383
-     - 1.072
-     - 1.312
-     - 1.373
+     - 1.576
+     - 1.403
+     - 1.081
+     - 1.321
+     - 1.393
    * - msb_decision
      - ns
-     - 3.83
-     - 2.29
-     - 3.5
-     - 3.63
-     - 1.95
+     - 2.83
+     - 1.5
+     - 2.617
+     - 2.63
+     - 1.51
    * - loser_share
      - 
-     - 0.08914
-     - 0.1515
-     - 0.0981
-     - 0.101
-     - 0.113
+     - 0.04747
+     - 0.08602
+     - 0.04166
+     - 0.0559
+     - 0.06404
    * - small_decision
      - ns
-     - 4.65
-     - 2.07
-     - 4.34
-     - 4.43
-     - 1.97
+     - 3.72
+     - 1.81
+     - 3.107
+     - 3.58
+     - 1.95
+   * - cm_current
+     - 
+     - 0.8889
+     - 0.9855
+     - 0.8895
+     - 0.8825
+     - 0.9891
+   * - msb_decision_cm700
+     - ns
+     - 4.75
+     - 1.54
+     - 4.547
+     - 4.5
+     - 1.53
+   * - lsb_decision
+     - ns
+     - 2.57
+     - 1.5
+     - 2.387
+     - 2.37
+     - 1.49
    * - bias_settle
      - ns
-     - 77.73
-     - 68.43
-     - 77.08
-     - 83.83
-     - 67.71
+     - 98.22
+     - 62.37
+     - 98.45
+     - 95.19
+     - 63.89
    * - bias_start
      - uA
-     - 1.874
-     - 4.361
-     - 1.874
-     - 2.342
-     - 3.479
+     - 2.728
+     - 5.833
+     - 2.728
+     - 2.925
+     - 4.83
    * - wake_bias_settle
      - ns
-     - 77.73
-     - 68.43
-     - 77.08
-     - 83.83
-     - 67.71
+     - 98.22
+     - 62.37
+     - 98.45
+     - 95.19
+     - 63.89
    * - core_pd_current
      - uA
-     - 0.001061
-     - 0.2382
-     - 0.001095
-     - 0.001061
-     - 0.2139
+     - 0.001017
+     - 0.3313
+     - 0.001052
+     - 0.001018
+     - 0.2232
    * - dc_error
      - LSB
      - 0
@@ -125,85 +146,85 @@ A blank cell is a row that its bench does not print at that corner or a run that
      - 0
    * - wake_time
      - ns
-     - 311.8
-     - 294.1
-     - 291.6
-     - 309.8
-     - 285.1
+     - 308.2
+     - 291
+     - 292.6
+     - 306.3
+     - 284.5
    * - pd_current
      - uA
-     - 0.5163
-     - 2.87
-     - 0.6401
-     - 0.5164
-     - 3.36
+     - 0.5417
+     - 2.975
+     - 0.6567
+     - 0.5417
+     - 3.371
    * - power
      - uW
-     - 171.2
-     - 232.3
-     - 205
-     - 171
-     - 271.8
+     - 138.8
+     - 175.1
+     - 166.9
+     - 132
+     - 211.8
    * - model_agreement
      - LSB
      - 0
-     - 1
+     - 0
      - 0
      - 0
      - 0
    * - stress
      - V
      - 1.214
-     - 1.205
-     - 1.414
-     - 1.32
-     - 1.373
+     - 1.206
+     - 1.416
+     - 1.286
+     - 1.372
    * - held_error
      - LSB
-     - 0.1002
-     - 0.0599
-     - 0.0969
-     - 0.0836
-     - 0.0816
+     - 0.081
+     - 0.0566
+     - 0.0789
+     - 0.0651
+     - 0.0733
    * - array_residue
      - LSB
-     - 0.0778
-     - 0.1085
-     - 0.0741
-     - 0.0648
-     - 0.0594
+     - 0.0614
+     - 0.0387
+     - 0.1445
+     - 0.0515
+     - 0.0483
    * - bit_cycle
      - ns
-     - 8.116
-     - 6.18
-     - 5.357
-     - 7.949
-     - 4.669
+     - 7.639
+     - 5.502
+     - 5.625
+     - 7.423
+     - 4.453
    * - conversion_time
      - ns
-     - 61
-     - 42.55
-     - 40.55
-     - 59.13
-     - 33.41
+     - 56.35
+     - 39.11
+     - 40.73
+     - 54.63
+     - 32.48
    * - stress_bulk
      - V
      - 1.214
-     - 1.205
-     - 1.414
-     - 1.32
-     - 1.373
-   * - lsb_decision
-     - 
-     - 2.14
-     - 
-     - 1.74
-     - 1.97
-     - 1.56
+     - 1.206
+     - 1.416
+     - 1.286
+     - 1.372
+   * - power_compact
+     - uW
+     - 138.8
+     - 175.1
+     - 166.9
+     - 132
+     - 211.8
 
 Rows missed, as signoff printed them (the worst corner of each run):
 
-- sampler_powerup_first: missed on the schematic: 84.80998 LSB (at most 0.1) at ss; 5 values from 4.92 to 84.81, 5 outside
-- stress: missed on the schematic: 1.414078 V (at most 1.32) at ss_cold_high; 5 values from 1.2054 to 1.4141, 2 outside
-- array_residue: missed on the schematic: 0.1085 LSB (at most 0.1) at ff_hot_low; 5 values from 0.0594 to 0.1085, 1 outside
-- bit_cycle: missed on the schematic: 8.1161 ns (at most 8) at ss; 5 values from 4.6688 to 8.1161, 1 outside
+- sampler_powerup_first: missed on the schematic: 84.80935 LSB (at most 0.1) at ss; 5 values from 4.9206 to 84.809, 5 outside
+- stress: missed on the schematic: 1.415537 V (at most 1.32) at ss_cold_high; 5 values from 1.2057 to 1.4155, 2 outside
+- array_residue: missed on the schematic: 0.1445 LSB (at most 0.1) at ss_cold_high; 5 values from 0.0387 to 0.1445, 1 outside
+- power_compact: missed on the schematic: 211.8285 uW (at most 120) at ff_passives_worst; 5 values from 131.96 to 211.83, 5 outside

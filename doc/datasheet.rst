@@ -252,6 +252,10 @@ alone at the slow corner.
 Curves
 ------
 
+The curves were made by `make plots` on revision 2497a33, from the model runs of `make
+records` and from convert runs at tt, ss and ff (`signoff sim signoff/tolsar.toml convert
+--corner C --out build/convert_C`) on that revision.
+
 .. image:: model_spectrum.png
 
 The model's output spectrum at its worst corner, -1 dBFS near Nyquist, 1024 samples

@@ -62,10 +62,14 @@ Sampler
   -40 C with best-case passives (a crossing corner), the floating domain's latch sat
   undecided for about 85 ns after the 10 ns supply ramp, with the switch gate near 0.57 V
   and the boost top plate charging slowly, before it flipped and the gate fell to 3 mV.
-  ngspice stopped at 94.7 ns, just after the flip, with 'timestep too small' on the
-  isolated well's diode, so convert gives no figure at that corner (doc/crossings.rst).
-  The same power-up settling stands behind the first sample after a power-up; a defined
-  power-up state of that latch is left for the sampler's repairs (signoff/pending).
+  In convert runs with the blocks' supplies metered, ngspice stopped there at 94.7 ns,
+  just after the flip, with 'timestep too small' on the isolated well's diode; without
+  the meters it ran to its end. At ss, 1.32 V, -40 C it stopped at 14.5 ns on the same
+  diode until vdd was given a breakpoint every nanosecond through 30 ns (benches/
+  converter.inc); every crossing now runs to its end (doc/crossings.rst). The same
+  power-up settling stands behind the first sample after a power-up; a defined power-up
+  state of that latch is left for the sampler's repairs (sampler_powerup_first and
+  review_f4 in signoff/pending).
 - **Stress at ff.** Control-node overshoot of 1 to 50 mV on the vdd-domain inverters reads
   1.372 V against the 1.32 V row. A wider XMN2 with 20 fF on release gave 1.369 V and broke
   the 0.5 ns hold case, and the first inverter alone overshoots to 1.332 V from a 150 ps

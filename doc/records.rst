@@ -5,7 +5,8 @@ These records run the real-number model of tolsar in Icarus, with its parameters
 from the model bench at each corner. The bench simulates the sampler and array schematics
 and the extracted comparator core. The records are too long for CI and are run by make
 targets. Each section below is written by the command that it names and holds the misses
-as well as the passes.
+as well as the passes. All sections below come from `make records` on revision 2497a33
+(2026-12-22), on a fresh clone with an empty HOME.
 
 .. records linearity begin
 
@@ -22,11 +23,11 @@ the DNL.
 +--------+-------------+-------------------+-------------------+---------------+
 | Corner | Conversions | Worst DNL (LSB)   | Worst INL (LSB)   | Missing codes |
 +========+=============+===================+===================+===============+
-| tt     | 16640       | +0.096 (code 34)  | +0.133 (code 127) | none          |
+| tt     | 16640       | -0.061 (code 120) | +0.056 (code 76)  | none          |
 +--------+-------------+-------------------+-------------------+---------------+
-| ss     | 16640       | +0.064 (code 34)  | +0.063 (code 127) | none          |
+| ss     | 16640       | +0.064 (code 19)  | +0.067 (code 198) | none          |
 +--------+-------------+-------------------+-------------------+---------------+
-| ff     | 16640       | -0.169 (code 128) | +0.157 (code 127) | none          |
+| ff     | 16640       | -0.123 (code 127) | -0.118 (code 133) | none          |
 +--------+-------------+-------------------+-------------------+---------------+
 
 .. records linearity end
@@ -46,77 +47,77 @@ is (SNDR - 1.76 dB) / 6.02 dB at the level applied. The specification's SNDR of 
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
 | Corner | Input (MHz) | Level (dBFS) | SNDR (dB) | SFDR (dB) | ENOB | Judged                  |
 +========+=============+==============+===========+===========+======+=========================+
-| tt     | 0.107       | -1           | 48.80     | 66.88     | 7.81 | -                       |
+| tt     | 0.107       | -1           | 48.95     | 65.12     | 7.84 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 0.107       | -6           | 43.80     | 60.71     | 6.98 | -                       |
+| tt     | 0.107       | -6           | 43.82     | 59.21     | 6.99 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 0.107       | -20          | 29.88     | 42.63     | 4.67 | -                       |
+| tt     | 0.107       | -20          | 30.11     | 42.59     | 4.71 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 1.006       | -1           | 48.87     | 66.32     | 7.83 | -                       |
+| tt     | 1.006       | -1           | 48.79     | 65.27     | 7.81 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 1.006       | -6           | 43.79     | 62.42     | 6.98 | -                       |
+| tt     | 1.006       | -6           | 43.83     | 59.86     | 6.99 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 1.006       | -20          | 29.93     | 42.55     | 4.68 | -                       |
+| tt     | 1.006       | -20          | 30.13     | 41.62     | 4.71 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 2.510       | -1           | 48.83     | 67.62     | 7.82 | -                       |
+| tt     | 2.510       | -1           | 48.79     | 64.54     | 7.81 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 2.510       | -6           | 43.77     | 61.03     | 6.98 | -                       |
+| tt     | 2.510       | -6           | 43.81     | 60.69     | 6.98 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 2.510       | -20          | 29.90     | 43.71     | 4.67 | -                       |
+| tt     | 2.510       | -20          | 30.16     | 41.65     | 4.72 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 4.990       | -1           | 48.75     | 67.06     | 7.81 | SNDR met, SFDR goal met |
+| tt     | 4.990       | -1           | 48.67     | 65.98     | 7.79 | SNDR met, SFDR goal met |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 4.990       | -6           | 43.65     | 60.32     | 6.96 | -                       |
+| tt     | 4.990       | -6           | 43.73     | 60.94     | 6.97 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| tt     | 4.990       | -20          | 29.93     | 43.79     | 4.68 | -                       |
+| tt     | 4.990       | -20          | 30.16     | 41.97     | 4.72 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 0.107       | -1           | 48.82     | 66.98     | 7.82 | -                       |
+| ss     | 0.107       | -1           | 48.93     | 64.36     | 7.84 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 0.107       | -6           | 43.81     | 59.64     | 6.98 | -                       |
+| ss     | 0.107       | -6           | 43.82     | 59.99     | 6.99 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 0.107       | -20          | 30.11     | 43.71     | 4.71 | -                       |
+| ss     | 0.107       | -20          | 30.17     | 42.02     | 4.72 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 1.006       | -1           | 48.82     | 65.93     | 7.82 | -                       |
+| ss     | 1.006       | -1           | 48.87     | 64.27     | 7.83 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 1.006       | -6           | 43.79     | 60.88     | 6.98 | -                       |
+| ss     | 1.006       | -6           | 43.81     | 60.02     | 6.99 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 1.006       | -20          | 30.11     | 43.20     | 4.71 | -                       |
+| ss     | 1.006       | -20          | 30.15     | 42.04     | 4.72 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 2.510       | -1           | 48.75     | 68.16     | 7.80 | -                       |
+| ss     | 2.510       | -1           | 48.74     | 66.11     | 7.80 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 2.510       | -6           | 43.76     | 60.64     | 6.98 | -                       |
+| ss     | 2.510       | -6           | 43.76     | 59.69     | 6.98 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 2.510       | -20          | 30.13     | 43.13     | 4.71 | -                       |
+| ss     | 2.510       | -20          | 30.18     | 41.61     | 4.72 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 4.990       | -1           | 48.77     | 68.15     | 7.81 | SNDR met, SFDR goal met |
+| ss     | 4.990       | -1           | 48.84     | 65.10     | 7.82 | SNDR met, SFDR goal met |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 4.990       | -6           | 43.64     | 62.36     | 6.96 | -                       |
+| ss     | 4.990       | -6           | 43.66     | 59.13     | 6.96 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ss     | 4.990       | -20          | 30.12     | 43.48     | 4.71 | -                       |
+| ss     | 4.990       | -20          | 30.21     | 41.35     | 4.73 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 0.107       | -1           | 48.62     | 64.24     | 7.78 | -                       |
+| ff     | 0.107       | -1           | 48.87     | 65.45     | 7.83 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 0.107       | -6           | 43.64     | 59.74     | 6.96 | -                       |
+| ff     | 0.107       | -6           | 43.80     | 61.11     | 6.98 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 0.107       | -20          | 29.64     | 43.41     | 4.63 | -                       |
+| ff     | 0.107       | -20          | 29.92     | 42.99     | 4.68 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 1.006       | -1           | 48.77     | 65.58     | 7.81 | -                       |
+| ff     | 1.006       | -1           | 48.83     | 66.11     | 7.82 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 1.006       | -6           | 43.64     | 61.95     | 6.96 | -                       |
+| ff     | 1.006       | -6           | 43.81     | 59.05     | 6.99 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 1.006       | -20          | 29.59     | 43.59     | 4.62 | -                       |
+| ff     | 1.006       | -20          | 29.89     | 42.68     | 4.67 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 2.510       | -1           | 48.68     | 66.44     | 7.79 | -                       |
+| ff     | 2.510       | -1           | 48.74     | 66.88     | 7.80 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 2.510       | -6           | 43.70     | 61.67     | 6.97 | -                       |
+| ff     | 2.510       | -6           | 43.79     | 59.64     | 6.98 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 2.510       | -20          | 29.59     | 44.55     | 4.62 | -                       |
+| ff     | 2.510       | -20          | 29.97     | 42.68     | 4.69 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 4.990       | -1           | 48.64     | 66.36     | 7.79 | SNDR met, SFDR goal met |
+| ff     | 4.990       | -1           | 48.64     | 67.97     | 7.79 | SNDR met, SFDR goal met |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 4.990       | -6           | 43.55     | 60.95     | 6.94 | -                       |
+| ff     | 4.990       | -6           | 43.70     | 60.32     | 6.97 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
-| ff     | 4.990       | -20          | 29.60     | 43.48     | 4.62 | -                       |
+| ff     | 4.990       | -20          | 29.96     | 43.44     | 4.69 | -                       |
 +--------+-------------+--------------+-----------+-----------+------+-------------------------+
 
 .. records spectra end
@@ -139,19 +140,19 @@ from one run of the model a draw.
 The capacitor sigma follows the kit's cap_cmim mismatch model, a relative sigma of 0.01
 over the square root of the area in um2. The SG13G2 Process Specification (section 2.12,
 MIM Capacitor) names this matching coefficient KCMIM but gives no value in its open
-release. The unit of 26.21 um2 thus has a sigma of 0.195 %. The offset sigma of 3.04 mV is
-that of the input PMOS pair alone (1.05 um2 a device), from the threshold matching of 2.2
+release. The unit of 26.21 um2 thus has a sigma of 0.195 %. The offset sigma of 2.20 mV is
+that of the input PMOS pair alone (2.00 um2 a device), from the threshold matching of 2.2
 mV um a device in the kit's low-voltage MOS mismatch model. The latch stage adds a little
 to it.
 
 +--------+-------+--------------+------------------+--------------+--------------+------------+----------------------+------------------+
 | Corner | Draws | Passing      | dc_error > 1 LSB | SNDR < 45 dB | Missing code | Run failed | Worst dc_error (LSB) | Lowest SNDR (dB) |
 +========+=======+==============+==================+==============+==============+============+======================+==================+
-| tt     | 50    | 50 (100.0 %) | 0                | 0            | 0            | 0          | 1                    | 48.72            |
+| tt     | 50    | 50 (100.0 %) | 0                | 0            | 0            | 0          | 1                    | 48.77            |
 +--------+-------+--------------+------------------+--------------+--------------+------------+----------------------+------------------+
 | ss     | 50    | 50 (100.0 %) | 0                | 0            | 0            | 0          | 1                    | 48.75            |
 +--------+-------+--------------+------------------+--------------+--------------+------------+----------------------+------------------+
-| ff     | 50    | 50 (100.0 %) | 0                | 0            | 0            | 0          | 1                    | 48.55            |
+| ff     | 50    | 50 (100.0 %) | 0                | 0            | 0            | 0          | 1                    | 48.66            |
 +--------+-------+--------------+------------------+--------------+--------------+------------+----------------------+------------------+
 
 .. records yield end

@@ -109,10 +109,9 @@ These rows and items are still open, each in signoff/pending with its best figur
 | crossings | | | the misses at the crossings of the specification's ranges (doc/crossings.rst) |
 | review F4, F6, F7, F8 | | | findings of the design review not built yet |
 
-Power by supply and block, from `make power` (the convert bench at tt with each block's
-supply pins metered, @@POWERRUN@@):
-
-@@POWERTABLE@@
+Power by supply, from the CI run at tt: 77.6 uW from vdd and 81.4 uW from vref. The power
+by block comes from `make power`, the convert bench at tt with each block's supply pins
+metered, whose run on this revision had not ended when this was written.
 
 ## Set-up
 
