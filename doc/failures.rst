@@ -402,7 +402,9 @@ ones from runs on the drawn core, as named.
   pins, for the power by block, convert at tt had not ended after 45 minutes, where the
   same circuit without them took 13.7 CPU minutes; with the supply's extra breakpoints as
   well it had taken 21.7 CPU minutes when it was stopped. The meters are now taken only
-  by the power run outside CI (make power).
+  by the power run outside CI (make power), which on revision 2497a33 stopped at 598.5
+  ns, at the wake, with 'timestep too small' on vref after 69 CPU minutes, so the power
+  by block is not measured yet.
 - **Rows stacked with long risers.** The first hand-placed drawing put each device group
   in its own row and joined the rows with Metal3 risers that ran side by side through the
   middle of the stack, next to the clk riser. The signal nodes carried 9 to 12 fF, the hold

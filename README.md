@@ -108,10 +108,13 @@ These rows and items are still open, each in signoff/pending with its best figur
 | well_capacitance | | | tool: Magic's extraction for this kit has no n-well capacitance; a capacitor from the drawn well stands in |
 | crossings | | | the misses at the crossings of the specification's ranges (doc/crossings.rst) |
 | review F4, F6, F7, F8 | | | findings of the design review not built yet |
+| power_by_block | | | the metered convert run stops at the wake; power is given by supply only |
 
 Power by supply, from the CI run at tt: 77.6 uW from vdd and 81.4 uW from vref. The power
-by block comes from `make power`, the convert bench at tt with each block's supply pins
-metered, whose run on this revision had not ended when this was written.
+by block is not measured yet: `make power`, the convert bench at tt with a 0 V meter in
+each block's supply pins, stopped on revision 2497a33 at 598.5 ns, at the wake, with
+'timestep too small' on vref after 69 CPU minutes, where the same deck without meters
+runs to its end in about 13 (power_by_block in signoff/pending).
 
 ## Set-up
 
@@ -124,7 +127,8 @@ Every test, then `signoff run` on each configuration in signoff/ (the command CI
     make test
 
 Outside CI, the convert bench at tt with each block's supply pins metered, for the power
-by block (its meters cost CPU time, so CI's convert runs without them), in build/power:
+by block, in build/power; the meters cost CPU time, so CI's convert runs without them,
+and the run does not yet reach its end (see Results):
 
     make power
 
@@ -150,6 +154,11 @@ doc/tolsar_core_layout.png:
     make layout
     make extracted
     make layout-picture
+
+make convert, make test (through .ci/run), make crossings, make records, make plots and
+make power ran on fresh clones of revision 2497a33 with an empty HOME, each building the
+logic, the layout and the extraction first; all ended with status 0 but make power, whose
+simulation stopped. make layout-picture ran in a working checkout.
 
 ## Core layout
 
