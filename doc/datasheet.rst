@@ -181,8 +181,10 @@ Timing
      - at least 0.96 ns (ff)
      - transistors
    * - dout hold after eoc falls
-     - dout holds its code until the next code is latched, at least 31 ns later
-     - transistors
+     - none specified: dout is valid only while eoc is high. dout7 can change at the first
+       decision of the next conversion, a few ns after eoc falls, and the other bits during
+       that conversion.
+     - design; the logic testbench fails if dout moves while eoc is high
    * - Wake, pd falling to the first code
      - at most 308 ns at the slow corner, with the worst phase of pd against clk
      - transistors

@@ -245,8 +245,8 @@ Figures come from the runs named in the README.
      - Clearing the data latches at the start of a conversion left dout only a few hundred
        ps of hold after eoc fell.
      - minor
-     - The data latches are not cleared at the start; each bit changes only at its own
-       decision.
+     - The data latches are not cleared at the start, so dout holds until the first
+       decision of the next conversion; dout is specified valid only while eoc is high.
      - logic testbench, dout hold after eoc falls
    * - L5
      - comp_p drives the eight data latches and comp_n one gate, so the outputs are loaded
